@@ -5,14 +5,17 @@
 // bit j (MSB first) copy at c = 2+3j, share at c = 3+3j, compare at c = 4+3j. The roles U, L, W, F
 // and the kept bound K rotate at the rising edge that ends each compare.
 //
-// Every control output except LAT and RST comes straight from a flip-flop, so no decoding glitch
-// reaches a switch driver. LAT = (compare flip-flop) AND (CLK low), and RST = (sample flip-flop)
-// AND NOT (a falling-edge flip-flop that marks the second half of c = 1): in each gate only one
-// input moves at a time, so neither can glitch.
+// Every control output except LAT, RST and SEL comes straight from a flip-flop, so no decoding
+// glitch reaches a switch driver. LAT = (compare flip-flop) AND (CLK low); RST = (sample
+// flip-flop) AND NOT (a falling-edge flip-flop that marks the second half of c = 1); SEL = (share
+// and compare flip-flop) AND (its copy on the falling edge), so SEL closes at the middle of the
+// share clock, once BO has left the copied level for the trial, and opens with the compare's end.
+// In each gate only one input moves at a time, so none can glitch.
 //
-// FAST passes two flip-flops (synchroniser) every clock. While RST_N is low, and for the two
-// clocks after it rises, FAST_Q follows FAST directly, so the bias and the buffer's auto-zero
-// settle in the right mode during reset and the first conversion after reset is valid. After that
+// FAST passes two flip-flops (synchroniser) every clock. While RST_N is low, and for the eight
+// clocks after it rises, FAST_Q follows FAST directly and the sequencer stays in the sample state,
+// so the bias, the buffer's auto-zero and the comparator's stored offset settle in the right mode
+// and the first conversion after reset is valid (it starts at the ninth rising edge). After that
 // a change of the synchronised FAST aborts a running conversion (no EOC) and, running or not,
 // spends one 32-clock slot in the idle (sample) state before the next conversion may start.
 //
@@ -42,7 +45,7 @@ module sequencer (
 );
 
     // ---- state -------------------------------------------------------------------------------
-    logic [1:0] rr;          // reset release: shifts in ones after RST_N rises
+    logic [7:0] rr;          // reset release: shifts in ones after RST_N rises
     logic       fs, fq;      // FAST synchroniser, first and second stage
     logic       run;         // a conversion is in progress
     logic       settle;      // the slot after a mode change is being spent
@@ -57,6 +60,7 @@ module sequencer (
     logic [5:0] sh_q;
     logic       az_q, smp_q, sel_q, samp_q, cmp_q;
     logic       c1_n;        // falling-edge flag: second half of c = 1 (and first half of c = 2)
+    logic       sel_n;       // sel_q copied on the falling edge
 
     // ---- next state ----------------------------------------------------------------------------
     logic       rr_done, chg;
@@ -68,7 +72,7 @@ module sequencer (
     logic       end_conv;    // this edge ends bit 0 of a valid conversion
     logic       decide;      // this edge ends a compare
 
-    assign rr_done = rr[1];
+    assign rr_done = rr[7];
     assign chg     = rr_done && (fs != fq);
     assign decide  = run && !chg && (c >= 5'd4) && (((c - 5'd4) % 5'd3) == 5'd0);
     assign end_conv = run && !chg && (c == 5'd31);
@@ -174,7 +178,7 @@ module sequencer (
     // ---- registers -------------------------------------------------------------------------------
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            rr     <= 2'b00;
+            rr     <= 8'h00;
             fs     <= 1'b0;
             fq     <= 1'b0;
             run    <= 1'b0;
@@ -198,7 +202,7 @@ module sequencer (
             samp_q <= 1'b1;                  // RST high
             cmp_q  <= 1'b0;
         end else begin
-            rr     <= {rr[0], 1'b1};
+            rr     <= {rr[6:0], 1'b1};
             fs     <= fast;
             fq     <= fs;
             run    <= run_n;
@@ -230,6 +234,12 @@ module sequencer (
         else        c1_n <= run && (c == 5'd1);
     end
 
+    // second half of the share clock through the compare clock
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) sel_n <= 1'b0;
+        else        sel_n <= sel_q;
+    end
+
     // ---- outputs -----------------------------------------------------------------------------------
     assign rd     = rd_q;
     assign wr     = wr_q;
@@ -237,7 +247,7 @@ module sequencer (
     assign sh     = sh_q;
     assign az     = az_q;
     assign smp    = smp_q;
-    assign sel    = sel_q;
+    assign sel    = sel_q & sel_n;
     assign rst    = samp_q & ~c1_n;
     assign lat    = cmp_q & ~clk;
     assign fast_q = rr_done ? fq : fast;

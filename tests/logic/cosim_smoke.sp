@@ -14,9 +14,9 @@
 * bench sources: 1 ns edges, through 100 Ohm onto 10 fF
 vclk  clk_s 0 pulse(0 1.2 5n 1n 1n 49n 100n)
 vrst  rst_s 0 pwl(0 0 255n 0 256n 1.2)
-vstart start_s 0 pwl(0 0 430n 0 431n 1.2 2000n 1.2 2001n 0)
+vstart start_s 0 pwl(0 0 1030n 0 1031n 1.2 2600n 1.2 2601n 0)
 vfast fast_s 0 1.2
-vd    d_s 0 pwl(0 1.2 1030n 1.2 1031n 0)
+vd    d_s 0 pwl(0 1.2 1630n 1.2 1631n 0)
 r1 clk_s clk 100
 r2 rst_s rst_n 100
 r3 start_s start 100
@@ -41,7 +41,7 @@ aout [q_rd0 q_rd1 q_rd2 q_rd3 q_wr0 q_wr1 q_wr2 q_wr3 q_in0 q_in1 q_in2 q_in3
 
 .control
 set num_threads=1
-tran 1n 3900n
+tran 1n 4500n
 * reset: FAST_Q follows FAST, AZ and RST high, switches open
 meas tran fastq_reset find v(fastq) at=150n
 meas tran az_reset find v(az) at=150n
@@ -52,59 +52,60 @@ meas tran rd1_reset find v(rd1) at=150n
 meas tran eoc_reset find v(eoc) at=150n
 let check_reset = (fastq_reset gt 0.6) * (az_reset gt 0.6) * (rst_reset gt 0.6) * (smp_reset lt 0.6) * (in0_reset lt 0.6) * (rd1_reset lt 0.6) * (eoc_reset lt 0.6)
 echo "check_reset = $&check_reset"
-* idle sample state after reset
-meas tran in0_idle find v(in0) at=450n
-meas tran in3_idle find v(in3) at=450n
-meas tran rd1_idle find v(rd1) at=450n
-meas tran rd0_idle find v(rd0) at=450n
-meas tran rd2_idle find v(rd2) at=450n
-meas tran smp_idle find v(smp) at=450n
-meas tran fastq_idle find v(fastq) at=450n
-meas tran sel_idle find v(sel) at=450n
+* idle sample state after the eight clocks of reset release
+meas tran in0_idle find v(in0) at=1050n
+meas tran in3_idle find v(in3) at=1050n
+meas tran rd1_idle find v(rd1) at=1050n
+meas tran rd0_idle find v(rd0) at=1050n
+meas tran rd2_idle find v(rd2) at=1050n
+meas tran smp_idle find v(smp) at=1050n
+meas tran fastq_idle find v(fastq) at=1050n
+meas tran sel_idle find v(sel) at=1050n
 let check_idle = (in0_idle gt 0.6) * (in3_idle gt 0.6) * (rd1_idle gt 0.6) * (rd0_idle lt 0.6) * (rd2_idle lt 0.6) * (smp_idle gt 0.6) * (fastq_idle gt 0.6) * (sel_idle lt 0.6)
 echo "check_idle = $&check_idle"
 * copy of bit 9: K = C1 read, F = C3 written
-meas tran rd1_copy9 find v(rd1) at=750n
-meas tran wr3_copy9 find v(wr3) at=750n
-meas tran rd0_copy9 find v(rd0) at=750n
-meas tran wr0_copy9 find v(wr0) at=750n
-meas tran smp_copy9 find v(smp) at=750n
+meas tran rd1_copy9 find v(rd1) at=1350n
+meas tran wr3_copy9 find v(wr3) at=1350n
+meas tran rd0_copy9 find v(rd0) at=1350n
+meas tran wr0_copy9 find v(wr0) at=1350n
+meas tran smp_copy9 find v(smp) at=1350n
 let check_copy9 = (rd1_copy9 gt 0.6) * (wr3_copy9 gt 0.6) * (rd0_copy9 lt 0.6) * (wr0_copy9 lt 0.6) * (smp_copy9 lt 0.6)
 echo "check_copy9 = $&check_copy9"
-* share of bit 9: W = C2 with F = C3
-meas tran s23_share9 find v(s23) at=850n
-meas tran rd2_share9 find v(rd2) at=850n
-meas tran sel_share9 find v(sel) at=850n
-meas tran s01_share9 find v(s01) at=850n
-meas tran lat_share9 find v(lat) at=850n
-let check_share9 = (s23_share9 gt 0.6) * (rd2_share9 gt 0.6) * (sel_share9 gt 0.6) * (s01_share9 lt 0.6) * (lat_share9 lt 0.6)
+* share of bit 9: W = C2 with F = C3; SEL only from the share's falling edge
+meas tran s23_share9 find v(s23) at=1450n
+meas tran rd2_share9 find v(rd2) at=1450n
+meas tran sel_share9 find v(sel) at=1480n
+meas tran sel_share9_first_half find v(sel) at=1430n
+meas tran s01_share9 find v(s01) at=1450n
+meas tran lat_share9 find v(lat) at=1450n
+let check_share9 = (s23_share9 gt 0.6) * (rd2_share9 gt 0.6) * (sel_share9 gt 0.6) * (sel_share9_first_half lt 0.6) * (s01_share9 lt 0.6) * (lat_share9 lt 0.6)
 echo "check_share9 = $&check_share9"
 * compare of bit 9, second half: LAT
-meas tran lat_lat find v(lat) at=980n
+meas tran lat_lat find v(lat) at=1580n
 let check_lat = (lat_lat gt 0.6)
 echo "check_lat = $&check_lat"
 * compare of bit 9, first half: no LAT
-meas tran lat_lat_first_half find v(lat) at=930n
+meas tran lat_lat_first_half find v(lat) at=1530n
 let check_lat_first_half = (lat_lat_first_half lt 0.6)
 echo "check_lat_first_half = $&check_lat_first_half"
 * d = 1 for bit 9: K := U = C0, F := old L = C1
-meas tran rd0_copy8 find v(rd0) at=1050n
-meas tran wr1_copy8 find v(wr1) at=1050n
-meas tran rd1_copy8 find v(rd1) at=1050n
-meas tran wr3_copy8 find v(wr3) at=1050n
+meas tran rd0_copy8 find v(rd0) at=1650n
+meas tran wr1_copy8 find v(wr1) at=1650n
+meas tran rd1_copy8 find v(rd1) at=1650n
+meas tran wr3_copy8 find v(wr3) at=1650n
 let check_copy8 = (rd0_copy8 gt 0.6) * (wr1_copy8 gt 0.6) * (rd1_copy8 lt 0.6) * (wr3_copy8 lt 0.6)
 echo "check_copy8 = $&check_copy8"
 * code 512 (d = 1 for bit 9 only) with its EOC strobe
-meas tran eoc_dout find v(eoc) at=3750n
-meas tran dout9_dout find v(dout9) at=3750n
-meas tran dout8_dout find v(dout8) at=3750n
-meas tran dout0_dout find v(dout0) at=3750n
+meas tran eoc_dout find v(eoc) at=4350n
+meas tran dout9_dout find v(dout9) at=4350n
+meas tran dout8_dout find v(dout8) at=4350n
+meas tran dout0_dout find v(dout0) at=4350n
 let check_dout = (eoc_dout gt 0.6) * (dout9_dout gt 0.6) * (dout8_dout lt 0.6) * (dout0_dout lt 0.6)
 echo "check_dout = $&check_dout"
 * one clock later: EOC low, the code held
-meas tran eoc_dout_held find v(eoc) at=3850n
-meas tran dout9_dout_held find v(dout9) at=3850n
-meas tran dout1_dout_held find v(dout1) at=3850n
+meas tran eoc_dout_held find v(eoc) at=4450n
+meas tran dout9_dout_held find v(dout9) at=4450n
+meas tran dout1_dout_held find v(dout1) at=4450n
 let check_dout_held = (eoc_dout_held lt 0.6) * (dout9_dout_held gt 0.6) * (dout1_dout_held lt 0.6)
 echo "check_dout_held = $&check_dout_held"
 echo "smoke_done"

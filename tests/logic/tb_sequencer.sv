@@ -13,8 +13,8 @@
 //   clip           out-of-range inputs give 0 and 1023, no wrap (part of the input list)
 //   eoc_once       one EOC a conversion, one clock wide, 32 clocks apart back to back
 //   phases         every conversion: 2 sample clocks, RST falls at the falling edge of c = 1,
-//                  then 10 x (copy, share, compare) with the right lines, LAT only in the
-//                  second half of compare
+//                  then 10 x (copy, share, compare) with the right lines, SEL from the falling
+//                  edge of share to the end of compare, LAT only in the second half of compare
 //   exclusive      no two switches that must never close together do (checked every half clock)
 //   mode_change    FAST changed mid-conversion: no EOC for it, one 32-clock slot in the idle
 //                  state, the next code valid; both directions
@@ -216,9 +216,12 @@ module tb_sequencer;
                 case (m % 3)
                     0: if (popc4(rd) != 1 || popc4(wr) != 1 || sh != 0 || sel)
                            pfail($sformatf("copy lines at m = %0d", m));
+                    1: if (popc4(rd) != 1 || wr != 0 || popc6(sh) != 1 || sel ||
+                           (sh_caps(sh) & rd) == 0)
+                           pfail($sformatf("share lines at m = %0d", m));
                     default: if (popc4(rd) != 1 || wr != 0 || popc6(sh) != 1 || !sel ||
                                  (sh_caps(sh) & rd) == 0)
-                           pfail($sformatf("share/compare lines at m = %0d", m));
+                           pfail($sformatf("compare lines at m = %0d", m));
                 endcase
             end
         end
@@ -233,6 +236,8 @@ module tb_sequencer;
                 if ((m % 3 == 2) && !lat) pfail($sformatf("no LAT in the second half of compare m = %0d", m));
                 if ((m % 3 != 2) && lat) pfail($sformatf("LAT outside compare m = %0d", m));
                 if (rst) pfail("RST high in a bit clock");
+                if ((m % 3 == 0) && sel) pfail($sformatf("SEL high in the second half of copy m = %0d", m));
+                if ((m % 3 != 0) && !sel) pfail($sformatf("SEL low in the second half of share or compare m = %0d", m));
             end
             if (smp && lat) pfail("LAT in a sample clock");
         end

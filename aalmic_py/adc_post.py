@@ -8,7 +8,10 @@ EOC's own high time (a one-clock strobe).
 
 Figures: inl_lsb (largest |code - least-squares line| over the in-range inputs), reversals
 (neighbouring in-range inputs, in rising order, whose codes fall), and, where the bench has them,
-code_low / code_high (the code of an input below VREFN / above VREFP).
+code_low / code_high (the code of an input below VREFN / above VREFP) and first_err_lsb (for a
+bench whose last input repeats its first: |first code - last code|, the error of the first
+conversion after reset against a conversion of the same input once everything has settled; the
+repeat is left out of the other figures).
 
 For adc_corner it also runs the behavioural model on the same inputs, its parameters from a run
 of the inject deck at this corner and mode (the corner's header is read off the run's own deck),
@@ -27,7 +30,7 @@ from .spice import write_spiceinit
 from .wave import read_wrdata
 
 VREFN, VREFP = 0.15, 0.45
-EXPECTED = {"adc_tt": 13, "adc_corner": 5}
+EXPECTED = {"adc_tt": 13, "adc_corner": 6}
 BITS = [f"v(d{i})" for i in range(9, -1, -1)]
 
 
@@ -79,12 +82,18 @@ def conversions(w, vdd):
 def figures(pairs, expected):
     if len(pairs) != expected:
         raise ValueError(f"{len(pairs)} conversions finished, the bench runs {expected}")
+    first_err = None
+    if len(pairs) > 2 and pairs[0][0] == pairs[-1][0]:
+        first_err = abs(pairs[0][1] - pairs[-1][1])
+        pairs = pairs[:-1]
     inr = [(v, c) for v, c in pairs if VREFN <= v <= VREFP]
     low = [c for v, c in pairs if v < VREFN]
     high = [c for v, c in pairs if v > VREFP]
     x = np.array([v for v, _ in inr])
     c = np.array([c for _, c in inr])
     out = {"inl_lsb": lsq_inl(x, c), "reversals": reversals(x, c)}
+    if first_err is not None:
+        out["first_err_lsb"] = first_err
     if low:
         out["code_low"] = max(low)
     if high:

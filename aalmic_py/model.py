@@ -1,21 +1,23 @@
 """Behavioural model of AALMIC: the four-capacitor serial charge-sharing DAC, its buffer and the
 comparator, written as the equations of one conversion on the capacitor voltages.
 
-Roles (docs/interface.md, Sequence): U and L hold the bounds, W holds a copy of one of them (the
+Roles (doc/interface.md, Sequence): U and L hold the bounds, W holds a copy of one of them (the
 bound last replaced), F is free. RB, the read bus, keeps the level it was last read at. Each bit:
 
-  copy     K  <- K + k_read (RB - K) + q_read          K read onto RB, then its switch opens
+  copy     K  <- K + k_read (RB - K) + q_read(K)       K read onto RB, then its switch opens
            RB <- K
-           F  <- K + e_copy(K) + q_copy                buffer copy through the write switch
+           F  <- K + e_copy(K) + q_copy(K)             buffer copy through the write switch
   share    V  <- (c_W W + c_F F) / (c_W + c_F) + (k_read / 2) (RB - V)
                                                        W and F joined, with W's read switch on RB
-  compare  D  =  VIN + n_cmp > V + v_os                the comparator sees V through the buffer
-           W  <- V + q_read + q_share, F <- V + q_share, RB <- V   the switches open
+  compare  D  =  VIN + n_cmp > V + e_copy(V) + v_os    the comparator sees BO, the buffer's
+                                                       copy of V
+           W  <- V + q_read(V) + q_share(V), F <- V + q_share(V), RB <- V
+                                                       the switches open
   roles    D = 1: L <- W, W <- F, F <- old L (K = U next);  D = 0: U <- W, W <- F, F <- old U
 
 k_read = Cp(RB) / C, the read bus's capacitance to fixed nodes; q_read, q_share and q_copy are the
-constant charges the switches leave, in volts on C; e_copy(v) the buffer's copy error (offset and
-gain) against level. Every capacitor also leaks toward a level while it holds: a clock moves it by
+charges the switches leave, in volts on C, each a constant or a table against level; e_copy(v)
+the buffer's error (offset and gain after auto-zero) against level, on a copy and on BO alike. Every capacitor also leaks toward a level while it holds: a clock moves it by
 -leak_g (v - leak_v0), a fit to the hold droop of capacitors at two levels; kT/C noise is added
 where a switch opens on a capacitor. All voltages in volts; the code is the bits D, MSB
 first. Arrays of inputs are converted at once (numpy), so a code-density test takes seconds.
@@ -34,10 +36,10 @@ class Params:
     vrefn: float = 0.15
     c: float = 2e-12                 # DAC capacitor, F
     cap_err: tuple = (0.0, 0.0, 0.0, 0.0)  # relative error of C0..C3 (share ratio)
-    q_read: float = 0.0              # V left on a capacitor by one read, constant part
+    q_read: object = 0.0             # V left on a capacitor by one read (V, or level table)
     k_read: float = 0.0              # read disturb: Cp(RB) / C
-    q_share: float = 0.0             # V left on the two capacitors by one share
-    q_copy: float = 0.0              # V left on the written capacitor by its write switch
+    q_share: object = 0.0            # V left on the two capacitors by one share
+    q_copy: object = 0.0             # V left on the written capacitor by its write switch
     e_copy: tuple = ((0.15, 0.0), (0.45, 0.0))  # copy offset vs level: (level V, error V) points
     leak_g: float = 0.0              # leakage: fraction of (v - leak_v0) lost a clock
     leak_v0: float = 0.3             # the level the leakage pulls toward, V
@@ -54,9 +56,20 @@ class Params:
         return (self.vrefp - self.vrefn) / 1024
 
 
+def at_level(x, v):
+    """A parameter at level v: x is a number, or a table of (level V, value) points, two or more,
+    interpolated linearly and held flat beyond its ends."""
+    if np.isscalar(x):
+        return x
+    points = sorted(x)
+    if len(points) < 2 or len(set(lv for lv, _ in points)) != len(points):
+        raise ValueError("a level table needs two or more points at distinct levels")
+    lv, xv = zip(*points)
+    return np.interp(v, lv, xv)
+
+
 def _e_copy(p, v):
-    lv, ev = zip(*sorted(p.e_copy))
-    return np.interp(v, lv, ev)
+    return at_level(p.e_copy, v)
 
 
 def convert(vin, p):
@@ -88,20 +101,21 @@ def convert(vin, p):
     for _bit in range(10):
         # copy: K read onto RB (RB's charge moves K), its switch opens; F written by the buffer
         k = np.where(k_is_u, u, lo)
-        vk = v[idx, k] + p.k_read * (rb - v[idx, k]) + p.q_read
+        vk = v[idx, k] + p.k_read * (rb - v[idx, k]) + at_level(p.q_read, v[idx, k])
         v[idx, k] = vk
         rb = vk
-        v[idx, f] = vk + _e_copy(p, vk) + p.q_copy + noise(np.hypot(ktc, p.n_buf))
+        v[idx, f] = vk + _e_copy(p, vk) + at_level(p.q_copy, vk) + noise(np.hypot(ktc, p.n_buf))
         v -= p.leak_g * (v - p.leak_v0)
         # share W with F, W's read switch closed onto RB, which still holds K
         cw, cf = cap[w], cap[f]
         vt = (cw * v[idx, w] + cf * v[idx, f]) / (cw + cf)
         vt = vt + 0.5 * p.k_read * (rb - vt)
         v -= p.leak_g * (v - p.leak_v0)
-        # compare against V; then the share and read switches open
-        d = (vs + noise(p.n_cmp)) > (vt + p.v_os)
-        v[idx, w] = vt + p.q_read + p.q_share + noise(ktc / np.sqrt(2))
-        v[idx, f] = vt + p.q_share + noise(ktc / np.sqrt(2))
+        # compare against BO; then the share and read switches open
+        d = (vs + noise(p.n_cmp)) > (vt + _e_copy(p, vt) + p.v_os)
+        q_share = at_level(p.q_share, vt)
+        v[idx, w] = vt + at_level(p.q_read, vt) + q_share + noise(ktc / np.sqrt(2))
+        v[idx, f] = vt + q_share + noise(ktc / np.sqrt(2))
         rb = vt
         v -= p.leak_g * (v - p.leak_v0)
         code = 2 * code + d

@@ -1,14 +1,17 @@
 * adc_corner: the whole ADC on transistors at every corner, both modes (param fast), 5 inputs at
-* 0.03, 0.27, 0.51, 0.74 and 0.97 of full scale, one conversion each, back to back (START high).
+* 0.03, 0.27, 0.51, 0.74 and 0.97 of full scale, one conversion each, back to back (START high),
+* then the first input once more: the first conversion after reset must give its code.
 * VIN steps in the middle of a conversion, through 1 kOhm; references through 100 Ohm; clock and
-* logic inputs with 1 ns edges. The supply ramps up in 0.5 us; RST_N is held low from the start (2 us in fast
-* mode, 5 us in low-power mode, where the buffer's auto-zero loop runs at a tenth of the bias). The post script
-* pairs each EOC with the input sampled 30 clocks before it and prints inl_lsb and reversals.
-* The run stops after the fifth EOC (the first conversion starts about 3 clocks after RST_N
-* rises), before a sixth conversion would finish.
+* logic inputs with 1 ns edges. The supply ramps up in 0.5 us and RST_N is held low for the
+* datasheet's reset time (2 us in fast mode, 10 us in low-power mode). The post script pairs each
+* EOC with the input sampled 30 clocks before it and prints inl_lsb, reversals and first_err_lsb.
+* The first conversion starts at the ninth clock after RST_N rises; the run stops at 6.5
+* conversion times, after the sixth EOC and before a seventh.
+* Step T/100 and reltol 3e-4: the codes did not change at T/200 and reltol 1e-4
+* (notes/whole-adc-step.md).
 .include $ROOT/cells/aalmic.spice
 .param tclk = {fast > 0.5 ? 62.5n : 625n}
-.param trst = {fast > 0.5 ? 2u : 5u}
+.param trst = {fast > 0.5 ? 2u : 10u}
 .param tv = {trst + 16*tclk}
 .param tconv = {32*tclk}
 VDD vdd 0 pwl(0 0 0.5u {vdd})
@@ -24,11 +27,13 @@ VIN vins 0 pwl(0 0.1590
 + {tv+0*tconv} 0.1590 {tv+0*tconv+1n} 0.2310
 + {tv+1*tconv} 0.2310 {tv+1*tconv+1n} 0.3030
 + {tv+2*tconv} 0.3030 {tv+2*tconv+1n} 0.3720
-+ {tv+3*tconv} 0.3720 {tv+3*tconv+1n} 0.4410)
++ {tv+3*tconv} 0.3720 {tv+3*tconv+1n} 0.4410
++ {tv+4*tconv} 0.4410 {tv+4*tconv+1n} 0.1590)
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
-.tran {tclk/300} {trst+5.5*tconv} 0 {tclk/300}
+.option reltol=3e-4
+.tran {tclk/100} {trst+6.5*tconv} 0 {tclk/100}
 .control
 set num_threads=1
 set wr_singlescale

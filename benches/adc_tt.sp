@@ -3,10 +3,10 @@
 * Inputs VREFN + (0.02 + 0.096 k) x 0.3 V, k = 0..10, then 0.05 V and 0.55 V, one conversion
 * each, back to back (START held high). VIN steps in the middle of a conversion, through 1 kOhm;
 * the references through 100 Ohm; clock and logic inputs with 1 ns edges. The supply ramps up
-* in 0.5 us and RST_N is held low for 2 us from the start (the bias settles in under 0.2 us
-* after its ramp: startup bench), so the buffer auto-zeroes during reset. The post script maps each EOC to the input sampled 30 clocks
-* before it and prints inl_lsb (least-squares line over the 11 in-range codes), code_low and
-* code_high.
+* in 0.5 us and RST_N is held low for the datasheet's 2 us, so the buffer auto-zeroes during
+* reset. The post script maps each EOC to the input sampled 30 clocks before it and prints
+* inl_lsb (least-squares line over the 11 in-range codes), code_low and code_high.
+* Step T/100 and reltol 3e-4, as adc_corner (notes/whole-adc-step.md).
 .include $ROOT/cells/aalmic.spice
 .param fast=1
 .param tclk = 62.5n
@@ -38,7 +38,8 @@ VIN vins 0 pwl(0 0.1557
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
-.tran 0.2n 29.1u 0 0.2n
+.option reltol=3e-4
+.tran {tclk/100} {trst+13.5*tconv} 0 {tclk/100}
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,9 +1,14 @@
 cmp_offset: comparator residual input offset after output offset storage, one mismatch sample
 * One run is one mismatch draw. The comparator goes through the conversion's own order of phases:
-* sample two clocks (top plates reset until the middle of the second), copy one clock with Cs open,
-* share one clock with Cs on VDAC, compare one clock with LAT high in its second half; D is read
-* before the next rising edge and again after LAT has fallen (it must hold). A bisection on VDAC
-* around VIN = 0.30 V, one such transient a step, finds the trip point to 20 uV.
+* sample two clocks (top plates reset until the middle of the second), then for each bit a copy
+* clock with Cs open, a share clock with Cs on VDAC from its falling edge (SEL), and a compare
+* clock with LAT high in its second half. D of the last bit is read before the next rising edge
+* and again after LAT has fallen (it must hold). A bisection on the last bit's VDAC, one such
+* transient a step, finds the trip point: 6 steps over +-1.5 mV (47 uV) around VIN = 0.30 V after
+* one bit (path = 0), or 8 steps over +-5 mV (39 uV) after the nine bits before it on the code
+* path of VIN = 0.441 V (path = 1, the bench cmp_path, which writes VDAC's path into VPATH). The
+* step is T/150: the trip points of 30 samples at ss_cold moved by less than one bisection step
+* against T/300.
 * Before the sample, a quarter clock with SMP and SEL open stands for the end of the previous
 * conversion: the bootstrapped switches start open, from a defined state.
 * Prints vos_mv = VIN - VDAC at the trip point, in mV, and idd_ua, the comparator's mean supply
@@ -14,14 +19,20 @@ cmp_offset: comparator residual input offset after output offset storage, one mi
 *
 * Expects from the sign-off header: .param vdd, .param fast, the models and the comparator cell.
 
+* path = 1 is set by benches/cmp_path.py
+.param path = 0
 .param tclk = {fast ? 62.5n : 625n}
+.param nbits = {path > 0.5 ? 10 : 1}
+.param vin_dc = {path > 0.5 ? 0.441 : 0.30}
 .param tpre = {0.25*tclk}
-.param vin_dc = 0.30
 .param tr = 1n
 .csparam tclk = {tclk}
 .csparam tpre = {tpre}
 .csparam vsup = {vdd}
 .csparam vin_dc = {vin_dc}
+.csparam nbits = {nbits}
+.csparam span_v = {path > 0.5 ? 5m : 1.5m}
+.csparam nbisect = {path > 0.5 ? 8 : 6}
 
 * supplies: VDDC feeds the comparator alone, so its current is the comparator's; VDD feeds the
 * bias cell and the loads
@@ -39,8 +50,10 @@ VIN vins 0 {vin_dc}
 RIN vins vin 1k
 VCMS vcms 0 0.15
 RCM vcms vcm 100
+* VDACS is the last bit's trial level; VPATH adds the earlier levels of BO on the code path
 VDACS vdacs 0 dc 0.30
-RDAC vdacs vdac 100
+VPATH vdacp vdacs 0
+RDAC vdacp vdac 100
 
 * control lines from the bench, 1 ns edges, 500 Ohm drive; X high closes, XB its complement.
 * Times count from t0 = tpre, the start of the sample.
@@ -50,11 +63,11 @@ VRSTB rstbs 0 pwl(0 0 {tpre+1.5*tclk} 0 {tpre+1.5*tclk+tr} {vdd})
 * SMP: closes 1 ns after t0 (break-before-make), opens at t0 + 2 T
 VSMP  smps  0 pwl(0 0 {tpre+tr} 0 {tpre+2*tr} {vdd} {tpre+2*tclk} {vdd} {tpre+2*tclk+tr} 0)
 VSMPB smpbs 0 pwl(0 {vdd} {tpre+tr} {vdd} {tpre+2*tr} 0 {tpre+2*tclk} 0 {tpre+2*tclk+tr} {vdd})
-* SEL: share and compare, closes 1 ns after the edge at t0 + 3 T, opens at t0 + 5 T
-VSEL  sels  0 pwl(0 0 {tpre+3*tclk+tr} 0 {tpre+3*tclk+2*tr} {vdd} {tpre+5*tclk} {vdd} {tpre+5*tclk+tr} 0)
-VSELB selbs 0 pwl(0 {vdd} {tpre+3*tclk+tr} {vdd} {tpre+3*tclk+2*tr} 0 {tpre+5*tclk} 0 {tpre+5*tclk+tr} {vdd})
-* LAT: second half of the compare clock
-VLAT  lats  0 pwl(0 0 {tpre+4.5*tclk} 0 {tpre+4.5*tclk+tr} {vdd} {tpre+5*tclk} {vdd} {tpre+5*tclk+tr} 0)
+* SEL: from the falling edge of the share clock (t0 + 3.5 T) to the end of compare, each bit
+VSEL  sels  0 pulse(0 {vdd} {tpre+3.5*tclk} {tr} {tr} {1.5*tclk-tr} {3*tclk})
+VSELB selbs 0 pulse({vdd} 0 {tpre+3.5*tclk} {tr} {tr} {1.5*tclk-tr} {3*tclk})
+* LAT: second half of each compare clock
+VLAT  lats  0 pulse(0 {vdd} {tpre+4.5*tclk} {tr} {tr} {0.5*tclk-tr} {3*tclk})
 RRST  rsts  rst  500
 RRSTB rstbs rstb 500
 RSMP  smps  smp  500
@@ -82,26 +95,28 @@ save v(d) v(db) i(vddc)
 let tc = tclk
 let vdd_ = vsup
 let vin0 = vin_dc
-let tstep = tc/300
+let tstep = tc/150
 let t0 = tpre
-let tstop = t0 + 5.25*tc
-* D is read 2 ns before the rising edge that ends compare, and a quarter clock after LAT fell
-let t_rd = t0 + 5*tc - 2n
-let t_hold = t0 + 5.25*tc - 1n
+let t_end = t0 + (2 + 3*nbits)*tc
+let tstop = t_end + 0.25*tc
+* D is read 2 ns before the rising edge that ends the last compare, and a quarter clock after
+* LAT fell
+let t_rd = t_end - 2n
+let t_hold = tstop - 1n
 * supply-current windows (see the head): sample t0 .. t0 + 2.25 T, one bit t0 + 2.25 T .. tstop
 let n_s0 = floor(t0/tstep + 0.5)
 let n_s1 = floor((t0 + 2.25*tc)/tstep + 0.5)
-let n_b1 = floor(tstop/tstep + 0.5) - 1
+let n_b1 = floor((t0 + 5.25*tc)/tstep + 0.5) - 1
 let idd = -1
-let span = 5m
+let span = span_v
 let ok = 1
-let nstep = 9
+let nstep = nbisect
 let lo = vin0 - span
 let hi = vin0 + span
 let x = lo
 let kk = 0
-* kk = 0 and 1 are the end checks (D must be 1 at VIN - 5 mV and 0 at VIN + 5 mV), then the
-* bisection, 10 mV / 2^9 = 20 uV
+* kk = 0 and 1 are the end checks (D must be 1 at VIN - span and 0 at VIN + span), then the
+* bisection
 while kk < nstep + 2
   if kk = 0
     let x = lo
@@ -159,11 +174,11 @@ while kk < nstep + 2
     let ok = 0
   end
   if kk = 0 and dec = 0
-    echo "error: D = 0 with VIN 5 mV above VDAC"
+    echo "error: D = 0 with VIN a span above VDAC"
     let ok = 0
   end
   if kk = 1 and dec = 1
-    echo "error: D = 1 with VIN 5 mV below VDAC"
+    echo "error: D = 1 with VIN a span below VDAC"
     let ok = 0
   end
   if kk > 1

@@ -17,7 +17,7 @@ conversion's start from idle, which the run measures; bits 7..0 are taken equal 
 bits 9 and 8. `--full` runs the whole conversion (about 4 times longer) and prints both figures,
 to check the scaling; it is not what the supply bench runs.
 
-The transient uses reltol = 1e-4 (gear, from the header) and a largest time step of 2 ns; at
+The transient uses reltol = 1e-4 (gear, from the header) and a largest time step of 1 ns; at
 reltol = 1e-3 it stops at a falling clock edge with "timestep too small".
 
 Every output carries 10 fF, the gate load of a swdrv input (about 7 fF) plus wire. Sources have
@@ -56,36 +56,47 @@ OUTS = (["rd%d" % i for i in range(4)] + ["wr%d" % i for i in range(4)] +
 
 T_RST = 110e-9                   # RST_N rises (clock low)
 T_START = 140e-9                 # START rises
-T_C0 = 4 * T                     # rising edge that starts the conversion (third edge after reset)
+T_C0 = 10 * T                    # rising edge that starts the conversion (ninth edge after reset)
 SHORT_CLOCKS = 8                 # clocks 0..7: sample, sample, bit 9 (3 clocks), bit 8 (3 clocks)
 FULL_CLOCKS = 32
-TMAX = 2e-9                      # largest time step
+TMAX = 1e-9                      # largest time step (at 2 ns a run at ss_cold stopped at an edge)
 RELTOL = 1e-4                    # at 1e-3 the run stops at a falling clock edge (timestep too small)
+
+
+HALF = ("lat", "sel", "rst")      # lines that change at a falling edge
 
 
 def expected(nclk):
     """Outputs high in each clock c < nclk, per the block interfaces (Sequence), for BITS.
-    Returns a list of sets; 'lat' is listed for the second half of a compare clock only."""
+    Returns a list of (first half, second half) sets: LAT is high in the second half of a
+    compare, SEL from the second half of a share to the end of the compare, RST until the
+    falling edge of clock 1; the other lines are the same in both halves."""
     u, l, w, f, k_is_u = 0, 1, 2, 3, False
     out = []
     for c in range(nclk):
         hi = {"fastq"}
+        first, second = set(), set()
         if c <= 1:
-            hi |= {"in0", "in1", "in2", "in3", "rd1", "az", "smp", "rst"}
+            hi |= {"in0", "in1", "in2", "in3", "rd1", "az", "smp"}
+            first.add("rst")
+            if c == 0:
+                second.add("rst")
         else:
             j, ph = divmod(c - 2, 3)
             if ph == 0:
                 hi |= {"rd%d" % (u if k_is_u else l), "wr%d" % f}
             else:
                 a, b = sorted((w, f))
-                hi |= {"s%d%d" % (a, b), "rd%d" % w, "sel"}
+                hi |= {"s%d%d" % (a, b), "rd%d" % w}
+                second.add("sel")
                 if ph == 2:
-                    hi.add("lat")
+                    first.add("sel")
+                    second.add("lat")
                     if BITS[j]:
                         l, w, f, k_is_u = w, f, l, True
                     else:
                         u, w, f, k_is_u = w, f, u, False
-        out.append(hi)
+        out.append((hi | first, hi | second))
     return out
 
 
@@ -163,8 +174,9 @@ def deck(header, netlist, stdcell, nclk, reltol, tmax, method, extra=()):
         for o in OUTS:
             lines.append("meas tran v_%s_c%d find v(%s) at=%s" % (o, c, o, n(T_C0 + (c + 0.3) * T)))
             names.append("v_%s_c%d" % (o, c))
-        lines.append("meas tran v_lat2_c%d find v(lat) at=%s" % (c, n(T_C0 + (c + 0.8) * T)))
-        names.append("v_lat2_c%d" % c)
+        for o in HALF:
+            lines.append("meas tran v_%s2_c%d find v(%s) at=%s" % (o, c, o, n(T_C0 + (c + 0.8) * T)))
+            names.append("v_%s2_c%d" % (o, c))
     if full:
         tcheck = T_C0 + (FULL_CLOCKS + 0.3) * T
         for o in ["eoc"] + ["dout%d" % i for i in range(10)]:
@@ -232,13 +244,13 @@ def main():
 
     # the outputs, clock by clock, against the interface sequence for this pattern
     bad = []
-    for c, hi in enumerate(expected(nclk)):
+    for c, (first, second) in enumerate(expected(nclk)):
         for o in OUTS:
-            want = (o in hi) and o != "lat"
-            if (vals["v_%s_c%d" % (o, c)] > 0.5 * vdd) != want:
+            if (vals["v_%s_c%d" % (o, c)] > 0.5 * vdd) != (o in first):
                 bad.append("%s in clock %d" % (o, c))
-        if (vals["v_lat2_c%d" % c] > 0.5 * vdd) != ("lat" in hi):
-            bad.append("lat in the second half of clock %d" % c)
+        for o in HALF:
+            if (vals["v_%s2_c%d" % (o, c)] > 0.5 * vdd) != (o in second):
+                bad.append("%s in the second half of clock %d" % (o, c))
     if args.full:
         code = int("".join(str(b) for b in BITS), 2)
         got = sum((1 << i) for i in range(10) if vals["v_dout%d_end" % i] > 0.5 * vdd)

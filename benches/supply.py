@@ -7,8 +7,9 @@ drawn). The other blocks (bias, comparator, swdrv) and the top netlist come from
 
 Two parts, as the analog blocks and the sequencer are simulated apart:
   analog     the whole ADC on transistors with the sequencer co-simulated (d_cosim), back-to-back
-             conversions of a mid-scale input; the mean current from the VDD pin over one whole
-             conversion (32 clocks) after two conversions have run. The d_cosim sequencer draws
+             conversions of a mid-scale input; the mean current from the VDD pin over the whole
+             second conversion (32 clocks) after reset. Step T/100 and reltol 3e-4, as the
+             whole-ADC benches (notes/whole-adc-step.md). The d_cosim sequencer draws
              nothing from VDD, so this is the analog blocks and their driver lines alone.
   sequencer  benches/seq_charge.py: one transistor-level run of the synthesised sequencer on the
              kit's standard cells gives its charge per conversion (seq_q_pc) and its leakage with
@@ -27,7 +28,7 @@ sys.path.insert(0, ROOT)
 from aalmic_py.spice import (cell_includes, figure, run_ngspice, top_netlist,  # noqa: E402
                              write_spiceinit)
 
-MODES = {"fast": (62.5e-9, 2e-6), "lp": (625e-9, 5e-6)}   # clock period, reset time
+MODES = {"fast": (62.5e-9, 2e-6), "lp": (625e-9, 10e-6)}  # clock period, reset time
 
 DECK = """* supply: analog current, {mode} mode
 .include {header}
@@ -37,7 +38,7 @@ DECK = """* supply: analog current, {mode} mode
 .param fast={fast}
 .param tclk={tclk}
 .param trst={trst}
-.option reltol=1e-4 method=gear
+.option reltol=3e-4 method=gear
 VDD vdd 0 pwl(0 0 0.5u {{vdd}})
 VRP vrps 0 0.45
 RRP vrps vrefp 100
@@ -51,7 +52,7 @@ VIN vins 0 0.3003
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
-.tran {{tclk/300}} {{trst+104*tclk}} 0 {{tclk/300}}
+.tran {{tclk/100}} {{trst+75*tclk}} 0 {{tclk/100}}
 .control
 set num_threads=1
 save vdd#branch eoc vdd
@@ -59,9 +60,9 @@ run
 meas tran iavg avg vdd#branch from={t1} to={t2}
 let ana_ua = -1e6 * iavg
 echo "ana_ua = $&ana_ua"
-* the sequencer must have run: EOC rises once a conversion, so a third rise must exist
+* the sequencer must have run: EOC rises once a conversion, so a second rise must exist
 let vh = 0.5 * vecmax(v(vdd))
-meas tran teoc when v(eoc)=$&vh rise=3
+meas tran teoc when v(eoc)=$&vh rise=2
 .endc
 .end
 """
@@ -78,8 +79,9 @@ def run(cmd, cwd, log):
 
 def analog(mode, header, netlist, folder):
     tclk, trst = MODES[mode]
-    # one whole conversion, 32 clocks, after the first two
-    t1 = trst + 66 * tclk
+    # the second conversion: the first starts at the ninth rising edge after reset, which comes
+    # 8.5 clocks after RST_N rises
+    t1 = trst + 40.5 * tclk
     t2 = t1 + 32 * tclk
     deck = DECK.format(mode=mode, header=header, netlist=netlist, cells=cell_includes(netlist),
                        top=top_netlist(), fast=1 if mode == "fast" else 0, tclk=tclk, trst=trst,
@@ -87,8 +89,8 @@ def analog(mode, header, netlist, folder):
     name = "supply_%s" % mode
     out = run_ngspice(deck, folder, name)
     teoc = figure(out, "teoc")
-    if not 0 < teoc < trst + 104 * tclk:
-        raise RuntimeError("%s: the sequencer did not convert (no third EOC)" % name)
+    if not t1 < teoc < trst + 75 * tclk:
+        raise RuntimeError("%s: the sequencer did not convert (no second EOC)" % name)
     return figure(out, "ana_ua")
 
 

@@ -80,10 +80,13 @@ XCD XM VCM cap_cmim w=36.46u l=36.46u
 CWBP BP VSS 20f
 CWXP XP VSS 3f
 CWXM XM VSS 3f
-* top-plate reset switches, one per plate, equal so their charge is common mode; L = 0.3 um for
-* low off-current at ff_hot while a plate holds for a whole conversion
-XMRP XP RST VCM VSS sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMRM XM RST VCM VSS sg13_lv_nmos w=2u l=0.3u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* top-plate reset switches, one per plate, equal so their charge is common mode. A plate holds
+* for a whole conversion, and on the code path XP moves up to 0.15 V from VCM, where the switch
+* leaks with VGS = 0: 0.5 um at minimum length leaks less than 2 um at 0.3 um (this kit's
+* threshold falls with length). Code-path offset at ff_hot low-power 1.19 mV, against 0.15
+* (notes/cmp-offset-on-the-code-path.md).
+XMRP XP RST VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRM XM RST VCM VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ---- preamplifier: two equal-topology stages, each with output offset storage ------------------
 * Stage 1. PMOS input pair, weak inversion at 20 uA each (gm/Id about 20); WL = 10 um2 keeps the
@@ -96,6 +99,11 @@ XMLD1 O1M O1M VSS VSS sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.6
 XMLD2 O1P O1P VSS VSS sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMLX1 O1M O1P VSS VSS sg13_lv_nmos w=2.25u l=1u as=0.765p ad=0.765p ps=5.18u pd=5.18u
 XMLX2 O1P O1M VSS VSS sg13_lv_nmos w=2.25u l=1u as=0.765p ad=0.765p ps=5.18u pd=5.18u
+* Stage-1 output clamp: an antiparallel pair of NMOS diodes between O1P and O1M conducts only
+* once the outputs are a threshold apart. On the code path the first compares see tens of mV, and
+* the unclamped stage ran into its rails and recovered slowly into the next, small, compare.
+XMK1 O1P O1P O1M VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMK2 O1M O1M O1P VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * stage-1 offset storage, about 150 fF: several times the stage-2 input capacitance
 XC1P O1P G2P cap_cmim w=10u l=10u
 XC1M O1M G2M cap_cmim w=10u l=10u

@@ -76,3 +76,17 @@ def test_bit_between_levels_fails():
     w["v(d0)"][:] = 0.5 * VDD
     with pytest.raises(ValueError):
         adc_post.conversions(w, VDD)
+
+
+def test_first_conversion_error_both_signs():
+    base = [(0.159, 30), (0.23, 276), (0.30, 520), (0.37, 758), (0.44, 994)]
+    for first, last in ((33, 30), (30, 33)):
+        pairs = [(0.159, first)] + base[1:] + [(0.159, last)]
+        fig = adc_post.figures(pairs, 6)
+        assert fig["first_err_lsb"] == 3
+        assert fig["reversals"] == 0          # the repeat is no reversal
+
+
+def test_no_repeat_no_first_error():
+    fig = adc_post.figures([(0.2, 300), (0.3, 400), (0.4, 800)], 3)
+    assert "first_err_lsb" not in fig

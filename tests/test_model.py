@@ -87,3 +87,36 @@ def test_leakage_droop_moves_codes():
     x = np.array([0.2, 0.3, 0.4])
     held = convert(x, Params(leak_g=1e-3, leak_v0=0.15))
     assert np.any(held != convert(x, Params()))
+
+
+def test_level_table_interpolates_and_holds():
+    from aalmic_py.model import at_level
+    table = ((0.45, -3e-4), (0.15, 1e-4))
+    assert at_level(table, 0.30) == pytest.approx(-1e-4)
+    assert at_level(table, 0.10) == pytest.approx(1e-4)
+    assert at_level(table, 0.50) == pytest.approx(-3e-4)
+    assert at_level(2e-5, 0.3) == 2e-5
+
+
+def test_level_table_needs_two_levels():
+    from aalmic_py.model import at_level
+    with pytest.raises(ValueError):
+        at_level(((0.15, 1e-4),), 0.3)
+    with pytest.raises(ValueError):
+        at_level(((0.15, 1e-4), (0.15, 2e-4)), 0.3)
+
+
+def test_copy_charge_against_level_bends_the_transfer():
+    # a write residue that grows with level is a gain error: codes at the top move, not the bottom
+    x = np.array([0.16, 0.44])
+    flat = convert(x, Params(q_copy=0.0))
+    slope = convert(x, Params(q_copy=((0.15, 0.0), (0.45, -4 * LSB))))
+    assert slope[0] == flat[0]
+    assert slope[1] > flat[1]
+
+
+def test_compare_sees_the_buffer_error():
+    # a positive buffer error raises every copy and BO at the compare: the codes fall
+    x = 0.15 + (np.array([100, 500, 900]) + 0.5) * LSB
+    p = Params(e_copy=((0.15, 3 * LSB), (0.45, 3 * LSB)))
+    assert np.all(convert(x, p) < convert(x, Params()))

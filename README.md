@@ -31,9 +31,9 @@ and one compare. A conversion is 32 clocks: two to sample, three a bit.
 
 `bsw` is the bootstrapped NMOS switch every DAC, reference and input switch is made of: the
 levels span 0.15..0.47 V, where a plain transmission gate does not conduct at the slow corner.
-Ports, control lines and the sequence: [docs/interface.md](docs/interface.md); the datasheet,
-with its curves and known weaknesses: [docs/datasheet.md](docs/datasheet.md); the review table:
-[docs/review.md](docs/review.md).
+Ports, control lines and the sequence: [doc/interface.md](doc/interface.md); the datasheet,
+with its curves and known weaknesses: [doc/datasheet.md](doc/datasheet.md); the review table:
+[doc/design_review.rst](doc/design_review.rst).
 
 ## Results
 
@@ -95,6 +95,6 @@ and faults not met or not built yet are listed, each with its reason, in `signof
 | aalmic_py/ | measurement code the benches use (least-squares INL, reversals, code read-out, settling), the behavioural model and its parameter extraction |
 | signoff/ | the sign-off configuration, the locked limits (an unchanged copy) and the pending list |
 | tests/ | tests of the measurement code and the model (pytest), the sequencer's Icarus benches, planted faults |
-| docs/ | block interfaces, the review table, the datasheet and its plots (drawn by docs/plots.py) |
+| doc/ | block interfaces, the review table, the datasheet and its plots (drawn by doc/plots.py) |
 | flow/ | the sequencer through the kit's stock OpenROAD flow |
 | notes/ | one note a design failure met, with its cause and fix |

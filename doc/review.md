@@ -13,7 +13,7 @@ from the schematic (hand-written SPICE with estimated wire loads) unless they sa
 | R3 | constant injection is not an offset in this DAC | `inject` over a whole bit (copy, share, read, each alone); the model carries q_read, q_share, q_copy from it (`model_dnl`, `model_agree` in `adc_corner`); a dummy on every DAC switch, trimmed on inject's figures | built; the model's DNL rows are in signoff/pending with their figures |
 | R4 | switches stop conducting near VREFP at ss_cold | bootstrapped switch cell `bsw` for every switch passing > 0.3 V; `copy` at both ends of the range; `adc_corner` at 0.97 FS, ss_cold | held: adc_corner at ss_cold converts 0.97 FS within 2 LSB of ideal in both modes (notes/tg-no-conduction-ss-cold.md) |
 | R5 | hold leakage at ff_hot in low-power mode | `inject` prints droop_uv over 30 clocks at every corner and mode; `adc_corner` ff_hot fast=0 | open: 1.17 mV droop at ff_hot LP (CI run) and adc_corner_inl 12.4 LSB there; the 3 pA line is not met by short-channel switches with VGS = -0.15 V (notes/bootstrap-leak-vgs0.md) |
-| R6 | comparator top plate below ground on the first copy | Cs bottom plate open during copy (SEL and SMP both open; docs/interface.md); `cmp_offset` runs the real phase order; `adc_*` decks | held: cmp_offset met at every corner and mode (0.17 to 0.55 mV, CI run) |
+| R6 | comparator top plate below ground on the first copy | Cs bottom plate open during copy (SEL and SMP both open; doc/interface.md); `cmp_offset` runs the real phase order; `adc_*` decks | held: cmp_offset met at every corner and mode (0.17 to 0.55 mV, CI run) |
 | R7 | buffer input pair out of headroom at 0.45 V, ss_cold | `buf_ac` and `copy` at 0.15 and 0.45 V at ss_cold | buf_pm and buf_gain met at ss_cold; copy_settle missed there (1.11 LSB): signoff/pending |
 | R8 | buffer sized by bandwidth, not settling | `copy` (copy_settle row), `buf_ac` (buf_pm, buf_bw) | open: crossover about 17 MHz at ss_cold against 27, copy_settle 1.11 LSB there (CI run) |
 | R9 | noise misses the 56 dB stretch | not yet: `model_sndr` (the model has the noise terms; the buffer's and the comparator's .noise benches are not robust at every corner yet) | comparator .noise estimate 84 to 130 uV against its 50 uV line: signoff/pending |

@@ -68,7 +68,7 @@ transistor-level run of its synthesised netlist) and 0.07 uA of leakage.
 
 ![linearity at tt](img/adc_tt_inl.png)
 
-The plots are drawn by docs/plots.py from the run folders that `signoff sim` leaves; each title
+The plots are drawn by doc/plots.py from the run folders that `signoff sim` leaves; each title
 names its bench, corner and view.
 
 ## Known weaknesses

@@ -7,8 +7,8 @@ cmp_offset: comparator residual input offset after output offset storage, one mi
 * transient a step, finds the trip point: 6 steps over +-1.5 mV (47 uV) around VIN = 0.30 V after
 * one bit (path = 0), or 8 steps over +-5 mV (39 uV) after the nine bits before it on the code
 * path of VIN = 0.441 V (path = 1, the bench cmp_path, which writes VDAC's path into VPATH). The
-* step is T/150: the trip points of 30 samples at ss_cold moved by less than one bisection step
-* against T/300.
+* step is T/150: at ss_cold, fast mode, nominal devices, the trip point was -0.070 mV at T/150
+* and at T/300.
 * Before the sample, a quarter clock with SMP and SEL open stands for the end of the previous
 * conversion: the bootstrapped switches start open, from a defined state.
 * Prints vos_mv = VIN - VDAC at the trip point, in mV, and idd_ua, the comparator's mean supply

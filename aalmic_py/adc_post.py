@@ -13,9 +13,10 @@ bench whose last input repeats its first: |first code - last code|, the error of
 conversion after reset against a conversion of the same input once everything has settled; the
 repeat is left out of the other figures).
 
-For adc_corner it also runs the behavioural model on the same inputs, its parameters from a run
-of the inject deck at this corner and mode (the corner's header is read off the run's own deck),
-and prints model_diff_lsb, the largest |model code - transistor code|."""
+For adc_corner it also runs the behavioural model on the same inputs, its parameters from runs of
+the inject and copy_offset decks (nominal devices) at this corner and mode (the corner's header is
+read off the run's own deck), and prints model_diff_lsb, the largest |model code - transistor
+code|."""
 
 import os
 import re
@@ -23,7 +24,7 @@ import sys
 
 import numpy as np
 
-from .blockparams import header_of_run, inject_params
+from .blockparams import copy_table, header_of_run, inject_params
 from .measure import code_from_bits, logic_level, lsq_inl, reversals
 from .model import Params, convert
 from .spice import write_spiceinit
@@ -104,15 +105,19 @@ def figures(pairs, expected):
 def model_codes(folder, vins):
     """Model codes for the inputs, parameters from the inject deck at the run's corner."""
     header = header_of_run(os.path.join(folder, "run.sp"))
-    m = re.search(r"^\.param\s+fast\s*=\s*([01])\s*$", header, re.M)
+    m = re.search(r"^\.param\s+fast\s*=\s*([01])(?:\.0*)?\s*$", header, re.M)
     if not m:
         raise ValueError("the run's header sets no mode (.param fast)")
     header = re.sub(r"^\.param\s+fast\s*=.*$", "", header, flags=re.M)
     write_spiceinit(folder)
-    bp = inject_params(header, os.path.join(folder, "cells.spice"), folder, int(m.group(1)))
+    netlist = os.path.join(folder, "cells.spice")
+    bp = inject_params(header, netlist, folder, int(m.group(1)))
+    copy = copy_table(header, netlist, folder, int(m.group(1)))
     for k, v in bp.items():
-        print("# model parameter %s = %.4g" % (k, v))
-    return convert(vins, Params(**bp))
+        print("# model parameter %s = %s" % (k, v))
+    for v, e in copy:
+        print("# model copy error at %.3f V: %+.1f uV" % (v, e * 1e6))
+    return convert(vins, Params(e_copy=copy, **bp))
 
 
 def main(bench, folder):

@@ -62,3 +62,41 @@ def inject_params(header_text, netlist, folder, fast, name="model_inject"):
     q_share = g["c3s"] - v_share - drift(g["c3s"], 3)
     return dict(q_read=q_read, k_read=k_read, q_copy=q_copy, q_share=q_share, leak_g=leak_g,
                 leak_v0=leak_v0)
+
+
+LEVEL_LINE = re.compile(r"^level\s+(\S+):\s+K\s*=\s*(\S+),\s+F\s*=\s*(\S+),\s+error\s+(\S+)\s+LSB\s*$")
+
+
+def copy_errors(text, levels=(0.15, 0.25, 0.35, 0.45)):
+    """The copy error against level from copy_offset's output, as a table ((K in V, F - K in V),
+    ...), one point a level; ValueError unless every level has exactly one readable line."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("level"):
+            continue
+        m = LEVEL_LINE.match(line.strip())
+        if not m:
+            raise ValueError("unreadable copy_offset line: %r" % line)
+        level, vk, vf = (float(m.group(i)) for i in (1, 2, 3))
+        if level in found:
+            raise ValueError("copy_offset printed level %g twice" % level)
+        found[level] = (vk, vf - vk)
+    missing = [lv for lv in levels if lv not in found]
+    if missing:
+        raise ValueError("copy_offset printed no line for level(s) %s" % missing)
+    return tuple(found[lv] for lv in levels)
+
+
+def copy_table(header_text, netlist, folder, fast, name="model_copy"):
+    """Run the copy_offset deck (nominal devices) at this corner; its copy error against level."""
+    deck = "* %s: copy_offset run for the model's copy error\n" % name
+    deck += header_text
+    deck += ".param fast=%d\n.include %s\n%s\n" % (fast, os.path.abspath(netlist),
+                                                  cell_includes(netlist))
+    deck += bench_body("copy_offset.sp")
+    return copy_errors(run_ngspice(deck, folder, name))
+
+
+def with_bound(table, bound):
+    """The copy error table moved by +bound and by -bound (V), the two tables the DNL is run on."""
+    return [tuple((v, e + sign * bound) for v, e in table) for sign in (1, -1)]

@@ -7,7 +7,7 @@
 * EOC with the input sampled 30 clocks before it and prints inl_lsb, reversals and first_err_lsb.
 * The first conversion starts at the ninth clock after RST_N rises; the run stops at 6.5
 * conversion times, after the sixth EOC and before a seventh.
-* Step T/100 and reltol 3e-4: the codes did not change at T/200 and reltol 1e-4
+* Step T/50 and reltol 1e-3: the codes did not change at T/100 and reltol 3e-4
 * (notes/whole-adc-step.md).
 .include $ROOT/cells/aalmic.spice
 .param tclk = {fast > 0.5 ? 62.5n : 625n}
@@ -32,8 +32,8 @@ VIN vins 0 pwl(0 0.1590
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
-.option reltol=3e-4
-.tran {tclk/100} {trst+6.5*tconv} 0 {tclk/100}
+.option reltol=1e-3
+.tran {tclk/50} {trst+6.5*tconv} 0 {tclk/50}
 .control
 set num_threads=1
 set wr_singlescale

@@ -6,7 +6,7 @@
 * in 0.5 us and RST_N is held low for the datasheet's 2 us, so the buffer auto-zeroes during
 * reset. The post script maps each EOC to the input sampled 30 clocks before it and prints
 * inl_lsb (least-squares line over the 11 in-range codes), code_low and code_high.
-* Step T/100 and reltol 3e-4, as adc_corner (notes/whole-adc-step.md).
+* Step T/50 and reltol 1e-3, as adc_corner (notes/whole-adc-step.md).
 .include $ROOT/cells/aalmic.spice
 .param fast=1
 .param tclk = 62.5n
@@ -38,8 +38,8 @@ VIN vins 0 pwl(0 0.1557
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
-.option reltol=3e-4
-.tran {tclk/100} {trst+13.5*tconv} 0 {tclk/100}
+.option reltol=1e-3
+.tran {tclk/50} {trst+13.5*tconv} 0 {tclk/50}
 .control
 set num_threads=1
 set wr_singlescale

@@ -8,7 +8,7 @@ drawn). The other blocks (bias, comparator, swdrv) and the top netlist come from
 Two parts, as the analog blocks and the sequencer are simulated apart:
   analog     the whole ADC on transistors with the sequencer co-simulated (d_cosim), back-to-back
              conversions of a mid-scale input; the mean current from the VDD pin over the whole
-             second conversion (32 clocks) after reset. Step T/100 and reltol 3e-4, as the
+             second conversion (32 clocks) after reset. Step T/50 and reltol 1e-3, as the
              whole-ADC benches (notes/whole-adc-step.md). The d_cosim sequencer draws
              nothing from VDD, so this is the analog blocks and their driver lines alone.
   sequencer  benches/seq_charge.py: one transistor-level run of the synthesised sequencer on the
@@ -38,7 +38,7 @@ DECK = """* supply: analog current, {mode} mode
 .param fast={fast}
 .param tclk={tclk}
 .param trst={trst}
-.option reltol=3e-4 method=gear
+.option reltol=1e-3 method=gear
 VDD vdd 0 pwl(0 0 0.5u {{vdd}})
 VRP vrps 0 0.45
 RRP vrps vrefp 100
@@ -52,7 +52,7 @@ VIN vins 0 0.3003
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
-.tran {{tclk/100}} {{trst+75*tclk}} 0 {{tclk/100}}
+.tran {{tclk/50}} {{trst+75*tclk}} 0 {{tclk/50}}
 .control
 set num_threads=1
 save vdd#branch eoc vdd

@@ -58,6 +58,16 @@ def main():
             sign * E_COPY_LSB, res[0], res[1], missing))
     for k, v in bp.items():
         print("# parameter %s = %s" % (k, v))
+    # each term alone, for the datasheet's static-error budget
+    alone = dict(bp, e_copy=copy, cap_err=CAP_ERR)
+    for term in ("q_read", "k_read", "q_copy", "q_share", "e_copy", "cap_err"):
+        dnl, missing = code_density(Params(**{term: alone[term]}))
+        print("# term %s alone: dnl %+.3f / %+.3f LSB, %d missing" % (
+            term, dnl.max(), dnl.min(), missing))
+    one = {k: bp[k] for k in ("leak_g", "leak_v0") if k in bp}
+    dnl, missing = code_density(Params(**one))
+    print("# term leakage alone: dnl %+.3f / %+.3f LSB, %d missing" % (dnl.max(), dnl.min(),
+                                                                     missing))
     for v, e in copy:
         print("# copy error at %.3f V: %+.3f LSB (nominal devices)" % (v, e / lsb))
     print("# bounds, not simulated: mismatch of e_copy +-%.2f LSB, cap_err %s" % (E_COPY_LSB, CAP_ERR))

@@ -19,7 +19,7 @@ so every switch that opens at a clock edge opens before any switch that closes a
 | S01 S02 S03 S12 S13 S23 | pairwise share TG between Ci and Cj | share and compare: the pair W-F |
 | AZ | buffer auto-zero (nulling loop closed, main inputs on VAZ = VREFN, FB-OUT TG open) | sample, reset, idle |
 | SMP | comparator Cs bottom plate to VIN | sample |
-| SEL | comparator Cs bottom plate to VDAC (= BO) | share and compare |
+| SEL | comparator Cs bottom plate to VDAC (= BO) | second half of share, and compare |
 | RST | comparator top plates to VCM (= VREFN) and preamp output-offset storage reset | sample, except its last half clock; reset; idle |
 | LAT | comparator latch strobe (regenerate while high, reset while low) | second half of compare |
 | FAST_Q | bias x10 (fast mode) | fast mode |
@@ -42,8 +42,12 @@ across it (gate at VSS, VGS = -0.15 V).
 | 0 | sample | IN0..IN3, RD1, AZ, SMP, RST |
 | 1 | sample | as c = 0, but RST falls at the falling edge of CLK (the top plates open first) |
 | 2 + 3j | copy, bit j | RD[K], WR[F] |
-| 3 + 3j | share, bit j | S[W,F], RD[W], SEL |
+| 3 + 3j | share, bit j | S[W,F], RD[W]; SEL from the falling edge of CLK |
 | 4 + 3j | compare, bit j | S[W,F], RD[W], SEL; LAT while CLK is low |
+
+SEL closes half a clock into the share, once BO has left the copied bound K for the trial: closed
+at the share's start, it put the copied level on Cs and took the comparator's top plate below
+ground for inputs above mid-scale.
 
 Roles at c = 0: U = C0 (VREFP), L = C1 (VREFN), W = C2 (holds U's value), F = C3. K is the bound
 that W does not duplicate (L for bit 9). At the rising edge that ends a compare the sequencer
@@ -53,8 +57,8 @@ MSB first (bit 9 at c = 2..4, bit 0 at c = 29..31). DOUT and the one-clock EOC s
 the rising edge after bit 0 (which is c = 0 of the next conversion).
 
 Reset (RST_N low): all DAC switches open (RD, WR, IN, S low), SMP and SEL low, RST and AZ high,
-FAST_Q follows FAST directly, and for two clocks after RST_N rises; the first conversion starts at
-the third rising edge after RST_N rises, at the earliest. Idle (START low after reset): the sample
+FAST_Q follows FAST directly, and for eight clocks after RST_N rises, in the sample state; the first
+conversion starts at the ninth rising edge after RST_N rises, at the earliest. Idle (START low after reset): the sample
 state of c = 0. START is sampled at rising edges (not synchronised); a started conversion runs to
 its end even if START falls. FAST is synchronised every clock (two flip-flops); any change of it
 aborts a running conversion (no EOC) and spends one 32-clock slot in the idle state, whether or

@@ -7,13 +7,15 @@
 * EOC with the input sampled 30 clocks before it and prints inl_lsb, reversals and first_err_lsb.
 * The first conversion starts at the ninth clock after RST_N rises; the run stops at 6.5
 * conversion times, after the sixth EOC and before a seventh.
-* Step T/50 and reltol 1e-3: the codes did not change at T/100 and reltol 3e-4
-* (notes/whole-adc-step.md).
+* Step T/50 and reltol 1e-3 in fast mode, T/100 and reltol 3e-4 in low-power mode, where T/50
+* and 1e-3 moved codes by up to 2 (notes/whole-adc-step.md).
 .include $ROOT/cells/aalmic.spice
 .param tclk = {fast > 0.5 ? 62.5n : 625n}
 .param trst = {fast > 0.5 ? 2u : 10u}
 .param tv = {trst + 16*tclk}
 .param tconv = {32*tclk}
+.param tdiv = {fast > 0.5 ? 50 : 100}
+.csparam fast_mode = {fast}
 VDD vdd 0 pwl(0 0 0.5u {vdd})
 VRP vrps 0 0.45
 RRP vrps vrefp 100
@@ -32,13 +34,17 @@ VIN vins 0 pwl(0 0.1590
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
-.option reltol=1e-3
-.tran {tclk/50} {trst+6.5*tconv} 0 {tclk/50}
+.tran {tclk/tdiv} {trst+6.5*tconv} 0 {tclk/tdiv}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
+if fast_mode > 0.5
+  option reltol=1e-3
+else
+  option reltol=3e-4
+end
 save vins eoc d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 xadc.smp_l
 run
 wrdata adc_codes.txt v(vins) v(xadc.smp_l) v(eoc) v(d9) v(d8) v(d7) v(d6) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0)

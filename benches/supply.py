@@ -8,8 +8,8 @@ drawn). The other blocks (bias, comparator, swdrv) and the top netlist come from
 Two parts, as the analog blocks and the sequencer are simulated apart:
   analog     the whole ADC on transistors with the sequencer co-simulated (d_cosim), back-to-back
              conversions of a mid-scale input; the mean current from the VDD pin over the whole
-             second conversion (32 clocks) after reset. Step T/50 and reltol 1e-3, as the
-             whole-ADC benches (notes/whole-adc-step.md). The d_cosim sequencer draws
+             second conversion (32 clocks) after reset, with the whole-ADC benches' step
+             and reltol. The d_cosim sequencer draws
              nothing from VDD, so this is the analog blocks and their driver lines alone.
   sequencer  benches/seq_charge.py: one transistor-level run of the synthesised sequencer on the
              kit's standard cells gives its charge per conversion (seq_q_pc) and its leakage with
@@ -28,7 +28,8 @@ sys.path.insert(0, ROOT)
 from aalmic_py.spice import (cell_includes, figure, run_ngspice, top_netlist,  # noqa: E402
                              write_spiceinit)
 
-MODES = {"fast": (62.5e-9, 2e-6), "lp": (625e-9, 10e-6)}  # clock period, reset time
+# clock period, reset time, step divisor and reltol (as adc_corner, notes/whole-adc-step.md)
+MODES = {"fast": (62.5e-9, 2e-6, 50, 1e-3), "lp": (625e-9, 10e-6, 100, 3e-4)}
 
 DECK = """* supply: analog current, {mode} mode
 .include {header}
@@ -38,7 +39,7 @@ DECK = """* supply: analog current, {mode} mode
 .param fast={fast}
 .param tclk={tclk}
 .param trst={trst}
-.option reltol=1e-3 method=gear
+.option reltol={reltol} method=gear
 VDD vdd 0 pwl(0 0 0.5u {{vdd}})
 VRP vrps 0 0.45
 RRP vrps vrefp 100
@@ -52,7 +53,7 @@ VIN vins 0 0.3003
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
-.tran {{tclk/50}} {{trst+75*tclk}} 0 {{tclk/50}}
+.tran {{tclk/{tdiv}}} {{trst+75*tclk}} 0 {{tclk/{tdiv}}}
 .control
 set num_threads=1
 save vdd#branch eoc vdd
@@ -78,14 +79,14 @@ def run(cmd, cwd, log):
 
 
 def analog(mode, header, netlist, folder):
-    tclk, trst = MODES[mode]
+    tclk, trst, tdiv, reltol = MODES[mode]
     # the second conversion: the first starts at the ninth rising edge after reset, which comes
     # 8.5 clocks after RST_N rises
     t1 = trst + 40.5 * tclk
     t2 = t1 + 32 * tclk
     deck = DECK.format(mode=mode, header=header, netlist=netlist, cells=cell_includes(netlist),
                        top=top_netlist(), fast=1 if mode == "fast" else 0, tclk=tclk, trst=trst,
-                       t1=t1, t2=t2)
+                       tdiv=tdiv, reltol=reltol, t1=t1, t2=t2)
     name = "supply_%s" % mode
     out = run_ngspice(deck, folder, name)
     teoc = figure(out, "teoc")
@@ -106,7 +107,7 @@ def main():
               "seq_charge_cmd.log")
     q = figure(seq, "seq_q_pc")
     leak = figure(seq, "seq_leak_ua")
-    rate = {"fast": 1 / (32 * MODES["fast"][0]), "lp": 1 / (32 * MODES["lp"][0])}
+    rate = {m: 1 / (32 * MODES[m][0]) for m in MODES}
     print("ana_fast_ua = %.4g" % ana["fast"])
     print("ana_lp_ua = %.4g" % ana["lp"])
     print("seq_q_pc = %.4g" % q)

@@ -1,0 +1,24 @@
+# Time step of the whole-ADC benches
+
+**Failed:** the whole-ADC benches ran at a largest step of T/300 and reltol 1e-4: adc_corner took
+up to 20 minutes a run and 97 CPU-minutes in all, adc_tt 28.5 minutes in one run, over the
+15-minute line for one simulation.
+
+**Cause:** the step is set by the truncation error at the switch edges and by the largest step
+between them (about 160 points a clock at T/100); each point costs about 25 ms for the 650 PSP
+devices of the ADC. abstol = 1e-10 and vntol = 1e-5 saved nothing (311 s against 313 s for the
+first 74 clocks at ss_cold); reltol 1e-3 saved 15%, T/50 29%, both together 43%.
+
+**Fix:** fast mode runs at T/50 with reltol 1e-3, low-power mode at T/100 with reltol 3e-4
+(adc_corner, adc_tt, supply). Runs of adc_corner, schematic, 2026-12-23:
+
+| corner, mode | step, reltol | codes of the six inputs | run time |
+|---|---|---|---|
+| ss_cold fast | T/100, 3e-4 | 29 276 522 759 995 29 | 20.7 min |
+| ss_cold fast | T/50, 1e-3 | 29 276 522 759 995 29 | 13.7 min |
+| ff_hot low-power | T/100, 3e-4 | 27 278 526 759 997 27 | 17.9 min |
+| ff_hot low-power | T/50, 1e-3 | 28 279 526 759 999 27 | 13.2 min |
+
+In fast mode the codes did not change at half the step and a third of the reltol. In low-power
+mode T/50 moved codes by up to 2, so that mode keeps T/100 and 3e-4; a run at half of that step
+has not been made. Run times are wall times with the machine loaded by other runs.

@@ -1,15 +1,17 @@
-"""The behavioural model's parameters from this corner's block simulation: one run of the inject
-deck (benches/inject.sp) on the corner's models and the DAC core's netlist.
+# ------------------------------------------------------------------------------------------------
+# blockparams.py: model parameters from the inject bench
+# ------------------------------------------------------------------------------------------------
+"""The behavioural model's parameters from one run of the inject deck (benches/inject.sp) on the
+corner's models and the DAC core's netlist.
 
-Per event on a 2 pF capacitor (see aalmic_py/model.py for where each enters):
-  q_read   change of C1 across its read with RB already at C1's level (the constant part)
-  k_read   (change of C0 across its read - q_read) / (RB's level before - C0): Cp(RB) / C
+Per event on a 2 pF capacitor (aalmic_py/model.py says where each enters), each at VREFN (_lo)
+and VREFP (_hi); the model's constant is the mean of the two ends:
+  q_read   change of a capacitor across its read, RB already at its level
+  k_read   read disturb Cp(RB) / C, mean of a read up and a read down a 0.3 V step on RB
   q_copy   change of the written capacitor as its write switch opens
-  q_share  C3 after the share against the share of C2 and C3 with W's read switch on RB (which
-           held C1's level), as the model forms it
-  leak_g, leak_v0  fitted to the drift of the four held capacitors (two near 0.45 V, two near
-           0.30 V) over the 30 clocks of hold; the drift within each event's window (two clocks
-           for the first read, one for the second, three for the share) is taken out of it
+  q_share  change of the capacitor that is not read, against the mean of the two before the share
+  leak_g, leak_v0  fitted to the drift of the four held capacitors over the 30 clocks of hold
+The hold drift within each event's window (1.25 clocks for a read, 2.25 for a share) is taken out.
 """
 
 import os
@@ -18,8 +20,16 @@ import re
 from .model import leak_fit
 from .spice import bench_body, cell_includes, figure, run_ngspice
 
-NAMES = ("c1a", "c1b", "c3a", "c3b", "c2s", "c3s", "c0a", "c0b",
-         "h0a", "h0b", "h1a", "h1b", "h2a", "h2b", "h3a", "h3b")
+MODEL_KEYS = ("q_read", "k_read", "q_copy", "q_share", "leak_g", "leak_v0")
+HOLD_CLOCKS = 30
+READ_CLOCKS = 1.25
+SHARE_CLOCKS = 2.25
+
+FIGURES = ("q_read_lo_uv", "q_read_hi_uv", "q_write_lo_uv", "q_write_hi_uv",
+           "q_share_lo_uv", "q_share_hi_uv", "k_read_up", "k_read_down",
+           "rb_step_up_v", "rb_step_down_v", "init_err_lsb",
+           "hold_c0_v", "hold_c1_v", "hold_c2_v", "hold_c3_v",
+           "droop_c0_uv", "droop_c1_uv", "droop_c2_uv", "droop_c3_uv")
 
 
 def header_of_run(run_sp):
@@ -34,31 +44,50 @@ def header_of_run(run_sp):
     raise RuntimeError("%s: no `.include cells.spice` after its header" % run_sp)
 
 
-def inject_params(header_text, netlist, folder, fast, name="model_inject"):
-    """Run the inject deck with the given header text (models, .temp, .param vdd) and netlist
-    (a SPICE file of cells), in folder; return the parameters as a dict."""
-    deck = "* %s: inject run for the model's parameters\n" % name
-    deck += header_text
-    deck += ".param fast=%d\n.include %s\n%s\n" % (fast, os.path.abspath(netlist),
-                                                  cell_includes(netlist))
-    deck += ".option reltol=1e-4 method=gear\n" + bench_body("inject.sp")
-    out = run_ngspice(deck, folder, name)
-    g = {k: figure(out, k) for k in NAMES}
-    levels = [g["h%da" % i] for i in range(4)]
-    rates = [(g["h%db" % i] - g["h%da" % i]) / 30 for i in range(4)]
+def params_from_output(text):
+    """The model's parameters (a dict, volts) from the printed figures of one inject run.
+    RuntimeError when a figure is missing or garbled, when INIT missed its level by more than
+    1 LSB, or when a read saw no step on RB."""
+    g = {k: figure(text, k) for k in FIGURES}
+    if not abs(g["init_err_lsb"]) <= 1.0:
+        raise RuntimeError("INIT missed its reference by %.2f LSB: the levels are wrong"
+                           % g["init_err_lsb"])
+    for k in ("rb_step_up_v", "rb_step_down_v"):
+        if abs(g[k]) < 0.05:
+            raise RuntimeError("%s = %g: the read saw no step on RB" % (k, g[k]))
+
+    levels = [g["hold_c%d_v" % i] for i in range(4)]
+    rates = [1e-6 * g["droop_c%d_uv" % i] / HOLD_CLOCKS for i in range(4)]
     leak_g, leak_v0 = leak_fit(levels, rates)
 
     def drift(v, clocks):
         return -leak_g * (v - leak_v0) * clocks
 
-    q_read = g["c1b"] - g["c1a"] - drift(g["c1a"], 2)
-    step = g["c3s"] - g["c0a"]            # RB held the trial (C3's level) when C0 was read
-    if abs(step) < 0.05:
-        raise RuntimeError("the read of C0 saw no level step on RB: k_read is undefined")
-    k_read = (g["c0b"] - g["c0a"] - drift(g["c0a"], 1) - q_read) / step
-    q_copy = g["c3b"] - g["c3a"]
-    mean = (g["c2s"] + g["c3b"]) / 2
-    v_share = mean + 0.5 * k_read * (g["c1b"] - mean)
-    q_share = g["c3s"] - v_share - drift(g["c3s"], 3)
-    return dict(q_read=q_read, k_read=k_read, q_copy=q_copy, q_share=q_share, leak_g=leak_g,
-                leak_v0=leak_v0)
+    v_lo, v_hi = min(levels), max(levels)
+    p = {}
+    for end, v in (("lo", v_lo), ("hi", v_hi)):
+        p["q_read_" + end] = 1e-6 * g["q_read_%s_uv" % end] - drift(v, READ_CLOCKS)
+        p["q_copy_" + end] = 1e-6 * g["q_write_%s_uv" % end]
+        p["q_share_" + end] = 1e-6 * g["q_share_%s_uv" % end] - drift(v, SHARE_CLOCKS)
+    # the read up is of a capacitor at VREFP, the read down of one at VREFN
+    k_up = g["k_read_up"] - drift(v_hi, READ_CLOCKS) / g["rb_step_up_v"]
+    k_down = g["k_read_down"] - drift(v_lo, READ_CLOCKS) / g["rb_step_down_v"]
+    p["k_read_up"], p["k_read_down"] = k_up, k_down
+    p["k_read"] = (k_up + k_down) / 2
+    for name in ("q_read", "q_copy", "q_share"):
+        p[name] = (p[name + "_lo"] + p[name + "_hi"]) / 2
+    p["leak_g"], p["leak_v0"] = leak_g, leak_v0
+    return p
+
+
+def inject_params(header_text, netlist, folder, fast, name="model_inject", ends=False):
+    """Run the inject deck with the given header text (models, .temp, .param vdd) and netlist
+    (a SPICE file of cells), in folder; return the model's parameters as a dict, or with ends
+    set, also each figure at both ends of the range."""
+    deck = "* %s: inject run for the model's parameters\n" % name
+    deck += header_text
+    deck += ".param fast=%d\n.include %s\n%s\n" % (fast, os.path.abspath(netlist),
+                                                  cell_includes(netlist))
+    deck += ".option reltol=1e-4 method=gear\n" + bench_body("inject.sp")
+    p = params_from_output(run_ngspice(deck, folder, name))
+    return p if ends else {k: p[k] for k in MODEL_KEYS}

@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------------------------------
+# test_blockparams.py: model parameters read from inject's figures
+# ------------------------------------------------------------------------------------------------
+import pytest
+
+from aalmic_py.blockparams import params_from_output
+
+BASE = {
+    "q_read_lo_uv": 4.0, "q_read_hi_uv": 10.0,
+    "q_write_lo_uv": 60.0, "q_write_hi_uv": -20.0,
+    "q_share_lo_uv": 5.0, "q_share_hi_uv": 11.0,
+    "k_read_up": 1.0e-3, "k_read_down": 1.4e-3,
+    "rb_step_up_v": -0.3, "rb_step_down_v": 0.3,
+    "init_err_lsb": 0.2,
+    "hold_c0_v": 0.45, "hold_c1_v": 0.15, "hold_c2_v": 0.45, "hold_c3_v": 0.45,
+    "droop_c0_uv": 0.0, "droop_c1_uv": 0.0, "droop_c2_uv": 0.0, "droop_c3_uv": 0.0,
+}
+
+
+def text(values, drop=None, garble=None):
+    lines = ["Circuit: inject", "r0a                 =  4.500000e-01"]
+    for k, v in values.items():
+        if k == drop:
+            continue
+        lines.append("%s = %s" % (k, "0.1x" if k == garble else repr(v)))
+    return "\n".join(lines) + "\n"
+
+
+def test_no_leak_known_answer():
+    p = params_from_output(text(BASE))
+    assert p["q_read"] == pytest.approx(7e-6)
+    assert p["q_copy_lo"] == pytest.approx(60e-6)
+    assert p["q_copy_hi"] == pytest.approx(-20e-6)
+    assert p["q_copy"] == pytest.approx(20e-6)
+    assert p["q_share"] == pytest.approx(8e-6)
+    assert p["k_read"] == pytest.approx(1.2e-3)
+    assert p["leak_g"] == 0.0
+
+
+def test_leak_taken_out_of_each_event():
+    # C at 0.45 V loses 90 uV over the hold, C at 0.15 V gains 90 uV: g = 2e-5 a clock, v0 = 0.3 V
+    v = dict(BASE, droop_c0_uv=-90.0, droop_c2_uv=-90.0, droop_c3_uv=-90.0, droop_c1_uv=90.0)
+    p = params_from_output(text(v))
+    assert p["leak_g"] == pytest.approx(2e-5)
+    assert p["leak_v0"] == pytest.approx(0.3)
+    # the read at 0.45 V drifted by -3.75 uV in its 1.25 clocks, the one at 0.15 V by +3.75 uV
+    assert p["q_read_hi"] == pytest.approx(13.75e-6)
+    assert p["q_read_lo"] == pytest.approx(0.25e-6)
+    assert p["q_share_hi"] == pytest.approx(11e-6 + 6.75e-6)
+    # read up: (k x step + drift) / step with step -0.3 V and drift -3.75 uV
+    assert p["k_read_up"] == pytest.approx(1.0e-3 - 3.75e-6 / 0.3)
+    assert p["q_copy_hi"] == pytest.approx(-20e-6)
+
+
+def test_order_of_ends_does_not_matter():
+    a = params_from_output(text(BASE))
+    swapped = dict(BASE, q_write_lo_uv=-20.0, q_write_hi_uv=60.0, k_read_up=1.4e-3,
+                   k_read_down=1.0e-3)
+    b = params_from_output(text(swapped))
+    assert a["q_copy"] == pytest.approx(b["q_copy"])
+    assert a["k_read"] == pytest.approx(b["k_read"])
+    assert b["q_copy_hi"] == pytest.approx(60e-6)
+
+
+@pytest.mark.parametrize("name", ["q_write_hi_uv", "k_read_down", "hold_c2_v", "init_err_lsb"])
+def test_missing_figure_fails(name):
+    with pytest.raises(RuntimeError):
+        params_from_output(text(BASE, drop=name))
+
+
+@pytest.mark.parametrize("name", ["q_share_lo_uv", "droop_c1_uv"])
+def test_garbled_figure_fails(name):
+    with pytest.raises(RuntimeError):
+        params_from_output(text(BASE, garble=name))
+
+
+@pytest.mark.parametrize("err", [1.5, -1.2, float("nan")])
+def test_init_off_its_level_fails(err):
+    with pytest.raises(RuntimeError):
+        params_from_output(text(dict(BASE, init_err_lsb=err)))
+
+
+def test_no_step_on_rb_fails():
+    with pytest.raises(RuntimeError):
+        params_from_output(text(dict(BASE, rb_step_down_v=0.001)))
+
+
+def test_figure_printed_twice_fails():
+    with pytest.raises(RuntimeError):
+        params_from_output(text(BASE) + "k_read_up = 0.002\n")

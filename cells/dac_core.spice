@@ -6,9 +6,6 @@
 * transmission gate at ss_cold does not conduct (review finding R4). The bootstraps of the read,
 * write and share switches draw their charge from BO, never from a capacitor (VR = BO): BO is
 * driven by the buffer to the level being read, written or shared.
-* Each switch has an NMOS dummy, source and drain on the capacitor, gate on XB: it turns on as
-* the switch turns off and takes back the channel charge that the switch leaves on the
-* capacitor; the widths are trimmed on inject's per-event figures (below, by switch).
 * The four capacitors and their switches are identical, so any role can sit on any capacitor.
 .subckt dac_core VDD VSS VREFP VREFN RB BO BOUT IB
 + RD0 RD0B RD1 RD1B RD2 RD2B RD3 RD3B WR0 WR0B WR1 WR1B WR2 WR2B WR3 WR3B

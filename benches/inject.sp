@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------------------------
 
 .param tclk  = {fast > 0.5 ? 62.5n : 625n}
-.param t0    = {tclk}
+.param t0    = {8*tclk}
 .param e     = 0.2n
 .param steps = 100
 
@@ -21,7 +21,9 @@ XDFQ vdd 0 fql fq fqb swdrv
 
 * ---- logic pulses, high from clock a to clock b --------------------------------------------------
 * Clock c starts at t0 + c tclk. Each event is followed by a clock of rest, so it is measured alone.
-*   c < 0       every switch open, bootstraps charged
+*   c = -8..-5  a previous sample phase, closed from t = 0, so that the operating point is defined
+*   c = -4..-2  copies that leave C0, C2 at VREFN and C1, C3 at VREFP, a full scale away from INIT
+*   c = -1      hold, every switch open
 *   c = 0, 1    sample: INIT (C0, C2 to VREFP; C1, C3 to VREFN), RD1, AZ, SMP, RST
 *   c = 2       copy at VREFN: read C1, write C3
 *   c = 4, 5    share at VREFN: S13, read C1 (W)
@@ -32,24 +34,39 @@ XDFQ vdd 0 fql fq fqb swdrv
 *   c = 16      read C1 at VREFN, RB already there
 *   c = 18..48  hold, every switch open
 .param ta = {t0}
-VIN0 in0l 0 pwl(0 0 {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
-VIN1 in1l 0 pwl(0 0 {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
-VIN2 in2l 0 pwl(0 0 {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
-VIN3 in3l 0 pwl(0 0 {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
-VAZ  azl  0 pwl(0 0 {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
-VSMP smpl 0 pwl(0 0 {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
-VRST rstl 0 pwl(0 0 {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
-VRD1 rd1l 0 pwl(0 0 {ta} 0 {ta+e} {vdd} {ta+3*tclk} {vdd} {ta+3*tclk+e} 0
+.param tp = {t0-8*tclk}
+VIN0 in0l 0 pwl(0 {vdd} {tp+4*tclk} {vdd} {tp+4*tclk+e} 0
++ {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
+VIN1 in1l 0 pwl(0 {vdd} {tp+4*tclk} {vdd} {tp+4*tclk+e} 0
++ {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
+VIN2 in2l 0 pwl(0 {vdd} {tp+4*tclk} {vdd} {tp+4*tclk+e} 0
++ {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
+VIN3 in3l 0 pwl(0 {vdd} {tp+4*tclk} {vdd} {tp+4*tclk+e} 0
++ {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
+VAZ  azl  0 pwl(0 {vdd} {tp+4*tclk} {vdd} {tp+4*tclk+e} 0
++ {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
+VSMP smpl 0 pwl(0 {vdd} {tp+4*tclk} {vdd} {tp+4*tclk+e} 0
++ {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
+VRST rstl 0 pwl(0 {vdd} {tp+4*tclk} {vdd} {tp+4*tclk+e} 0
++ {ta} 0 {ta+e} {vdd} {ta+2*tclk} {vdd} {ta+2*tclk+e} 0)
+VRD1 rd1l 0 pwl(0 {vdd} {tp+5*tclk} {vdd} {tp+5*tclk+e} 0
++ {ta} 0 {ta+e} {vdd} {ta+3*tclk} {vdd} {ta+3*tclk+e} 0
 + {ta+4*tclk} 0 {ta+4*tclk+e} {vdd} {ta+6*tclk} {vdd} {ta+6*tclk+e} 0
 + {ta+14*tclk} 0 {ta+14*tclk+e} {vdd} {ta+15*tclk} {vdd} {ta+15*tclk+e} 0
 + {ta+16*tclk} 0 {ta+16*tclk+e} {vdd} {ta+17*tclk} {vdd} {ta+17*tclk+e} 0)
-VWR3 wr3l 0 pwl(0 0 {ta+2*tclk} 0 {ta+2*tclk+e} {vdd} {ta+3*tclk} {vdd} {ta+3*tclk+e} 0
+VWR0 wr0l 0 pwl(0 0 {tp+4*tclk} 0 {tp+4*tclk+e} {vdd} {tp+5*tclk} {vdd} {tp+5*tclk+e} 0)
+VRD2 rd2l 0 pwl(0 0 {tp+5*tclk} 0 {tp+5*tclk+e} {vdd} {tp+6*tclk} {vdd} {tp+6*tclk+e} 0
++ {ta+12*tclk} 0 {ta+12*tclk+e} {vdd} {ta+13*tclk} {vdd} {ta+13*tclk+e} 0)
+VWR1 wr1l 0 pwl(0 0 {tp+5*tclk} 0 {tp+5*tclk+e} {vdd} {tp+6*tclk} {vdd} {tp+6*tclk+e} 0)
+VWR3 wr3l 0 pwl(0 0 {tp+5*tclk} 0 {tp+5*tclk+e} {vdd} {tp+6*tclk} {vdd} {tp+6*tclk+e} 0
++ {ta+2*tclk} 0 {ta+2*tclk+e} {vdd} {ta+3*tclk} {vdd} {ta+3*tclk+e} 0
 + {ta+7*tclk} 0 {ta+7*tclk+e} {vdd} {ta+8*tclk} {vdd} {ta+8*tclk+e} 0)
-VS13 s13l 0 pwl(0 0 {ta+4*tclk} 0 {ta+4*tclk+e} {vdd} {ta+6*tclk} {vdd} {ta+6*tclk+e} 0)
-VRD0 rd0l 0 pwl(0 0 {ta+7*tclk} 0 {ta+7*tclk+e} {vdd} {ta+8*tclk} {vdd} {ta+8*tclk+e} 0
+VRD0 rd0l 0 pwl(0 0 {tp+6*tclk} 0 {tp+6*tclk+e} {vdd} {tp+7*tclk} {vdd} {tp+7*tclk+e} 0
++ {ta+7*tclk} 0 {ta+7*tclk+e} {vdd} {ta+8*tclk} {vdd} {ta+8*tclk+e} 0
 + {ta+9*tclk} 0 {ta+9*tclk+e} {vdd} {ta+11*tclk} {vdd} {ta+11*tclk+e} 0)
+VWR2 wr2l 0 pwl(0 0 {tp+6*tclk} 0 {tp+6*tclk+e} {vdd} {tp+7*tclk} {vdd} {tp+7*tclk+e} 0)
+VS13 s13l 0 pwl(0 0 {ta+4*tclk} 0 {ta+4*tclk+e} {vdd} {ta+6*tclk} {vdd} {ta+6*tclk+e} 0)
 VS03 s03l 0 pwl(0 0 {ta+9*tclk} 0 {ta+9*tclk+e} {vdd} {ta+11*tclk} {vdd} {ta+11*tclk+e} 0)
-VRD2 rd2l 0 pwl(0 0 {ta+12*tclk} 0 {ta+12*tclk+e} {vdd} {ta+13*tclk} {vdd} {ta+13*tclk+e} 0)
 VSEL sell 0 pwl(0 0 {ta+4*tclk} 0 {ta+4*tclk+e} {vdd} {ta+6*tclk} {vdd} {ta+6*tclk+e} 0
 + {ta+9*tclk} 0 {ta+9*tclk+e} {vdd} {ta+11*tclk} {vdd} {ta+11*tclk+e} 0)
 VLAT latl 0 pwl(0 0 {ta+5.5*tclk} 0 {ta+5.5*tclk+e} {vdd} {ta+6*tclk} {vdd} {ta+6*tclk+e} 0
@@ -66,9 +83,9 @@ XDRD0 vdd 0 rd0l RD0 RD0B swdrv
 XDRD1 vdd 0 rd1l RD1 RD1B swdrv
 XDRD2 vdd 0 rd2l RD2 RD2B swdrv
 XDRD3 vdd 0 lo   RD3 RD3B swdrv
-XDWR0 vdd 0 lo   WR0 WR0B swdrv
-XDWR1 vdd 0 lo   WR1 WR1B swdrv
-XDWR2 vdd 0 lo   WR2 WR2B swdrv
+XDWR0 vdd 0 wr0l WR0 WR0B swdrv
+XDWR1 vdd 0 wr1l WR1 WR1B swdrv
+XDWR2 vdd 0 wr2l WR2 WR2B swdrv
 XDWR3 vdd 0 wr3l WR3 WR3B swdrv
 XDS01 vdd 0 lo   S01 S01B swdrv
 XDS02 vdd 0 lo   S02 S02B swdrv
@@ -91,9 +108,6 @@ CWBO bo 0 15f
 CWRP vrefp 0 30f
 CWRN vrefn 0 40f
 
-* each capacitor starts a full scale away from its INIT level, as a previous conversion can leave it
-.ic v(xdac.c0)=0.15 v(xdac.c1)=0.45 v(xdac.c2)=0.15 v(xdac.c3)=0.45
-
 * Step tclk/100: against tclk/300 at tt every per-event figure moved by 1.2 uV or less in fast
 * mode and 3.1 uV or less in low-power mode, k_read by 2e-6 or less.
 .tran {tclk/steps} {t0+49*tclk} 0 {tclk/steps}
@@ -107,6 +121,13 @@ let tc = v(tcnode)[0]
 let t0 = v(t0node)[0]
 let q = tc/4
 let bb = 0.5e-9
+
+* ---- levels left by the previous conversion ----
+let t = t0-bb
+meas tran p0 find v(xdac.c0) at=$&t
+meas tran p1 find v(xdac.c1) at=$&t
+meas tran p2 find v(xdac.c2) at=$&t
+meas tran p3 find v(xdac.c3) at=$&t
 
 * ---- INIT levels ----
 let t = t0+2*tc-bb
@@ -248,6 +269,10 @@ let droop_uv = (m + b + abs(m - b))/2
 let b = abs(droop_az_uv)
 let droop_all_uv = (droop_uv + b + abs(droop_uv - b))/2
 
+echo "start_c0_v = $&p0"
+echo "start_c1_v = $&p1"
+echo "start_c2_v = $&p2"
+echo "start_c3_v = $&p3"
 echo "init_c0_uv = $&init_c0_uv"
 echo "init_c1_uv = $&init_c1_uv"
 echo "init_c2_uv = $&init_c2_uv"

@@ -23,9 +23,11 @@ XC3 C3 VSS cap_cmim w=36.5e-6 l=36.5e-6
 
 * ---- switches ---------------------------------------------------------------------------------
 * No MOS dummies: a plain dummy's channel charge falls as the level rises, while the bootstrapped
-* main device's stays nearly constant. The opening charge of each switch that opens onto a driven
-* node is instead cancelled by a small coupling capacitor from its own ENB line, which rises as the
-* switch opens, to the capacitor node. The coupling capacitors are metal overlap in the layout.
+* main device's stays nearly constant. Each switch's opening charge is cancelled instead by a small
+* capacitor from its own ENB line, which rises as it opens, to the capacitor node. These are metal
+* overlap in the layout, trimmed on inject at tt (kread, kwrite, kinit).
+* A read's own coupling cancels over its closing and opening, so kread trims the share: W is read
+* through every share, and its read switch's charge reaches F through the share switch.
 
 * read: Cx onto RB, minimum width for the least capacitance on RB (read disturb)
 XRD0 VDD VSS VREFN BO C0 RB RD0 RD0B bsw w=0.15u

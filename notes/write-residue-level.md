@@ -1,0 +1,18 @@
+# Write residue still changes with level
+
+**Failed:** with the ENB coupling capacitors in place of dummies, the charge the write switch
+leaves on its capacitor still depends on level: +45.4 / -43.7 uV at 0.15 / 0.45 V at tt, fast
+mode; +76.5 / -16.1 uV at ss_cold, fast; -18.1 / -120.7 uV at ff_hot, low-power (`signoff sim
+signoff/aalmic.toml inject`, schematic, figures q_write_lo_uv / q_write_hi_uv). The model's
+code-density test with those two ends as a copy error gives DNL of +-0.19 LSB (tt) to +-0.44 LSB
+(ff_hot).
+
+**Cause:** the coupling from ENB is a constant charge. After the main device cuts off, its gate
+still falls from about V + Vth to VSS through the overlap capacitance onto the capacitor, a charge
+that grows with the level V. The constant part moves with the corner because the channel charge
+follows VDD - Vth while the coupling follows VDD.
+
+**Fix:** none landed. The coupling is trimmed to centre the two ends at tt. A compensating element
+needs a charge that falls as the level rises and tracks the main device over the corners; a
+plain NMOS dummy on ENB has the wrong slope, and a bootstrapped dummy either draws its bootstrap
+charge from the held capacitor or couples every later move of BO into it.

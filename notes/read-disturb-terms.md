@@ -9,5 +9,12 @@ at ss_cold in fast mode, against 0.5e-3 (`signoff sim signoff/aalmic.toml inject
 0.5 fF, and the rest, about 1.2 to 1.4 fF at tt in fast mode and 0.1 to 0.4 fF in low-power mode,
 is the buffer's input and the way it follows a step.
 
+RB also does not hold the level it was read at. When a read switch opens, the part of its channel
+charge that goes to RB moves RB by that charge over Cp(RB) only, because the BO shield follows RB;
+RB settles 9 to 17 mV below the level in fast mode and 21 to 40 mV below in low-power mode
+(rb_step figures), and the next read shares that charge into its capacitor. At ss_cold in fast
+mode the buffer still rings when a read across 0.3 V opens, so the read that follows at 0.15 V
+left -48.5 uV (waveform of the same deck, scratch run).
+
 **Fix:** open. The read switches are at the kit's minimum width, and their RB-side diffusion is
 shared in the layout. The remaining term belongs to the buffer's input stage.

@@ -21,6 +21,7 @@ XDFQ vdd 0 fql fq fqb swdrv
 
 * ---- logic pulses, high from clock a to clock b --------------------------------------------------
 * Clock c starts at t0 + c tclk. Each event is followed by a clock of rest, so it is measured alone.
+* Every read comes with a write or a share, as in a conversion: the buffer unloaded rang at ss_cold.
 *   c = -8..-5  a previous sample phase, closed from t = 0, so that the operating point is defined
 *   c = -4..-2  copies that leave C0, C2 at VREFN and C1, C3 at VREFP, a full scale away from INIT
 *   c = -1      hold, every switch open
@@ -29,9 +30,9 @@ XDFQ vdd 0 fql fq fqb swdrv
 *   c = 4, 5    share at VREFN: S13, read C1 (W)
 *   c = 7       copy at VREFP: read C0 across the 0.3 V step on RB, write C3
 *   c = 9, 10   share at VREFP: S03, read C0 (W)
-*   c = 12      read C2 at VREFP, RB already there
-*   c = 14      read C1 at VREFN across the 0.3 V step on RB
-*   c = 16      read C1 at VREFN, RB already there
+*   c = 12      copy at VREFP: read C2 with RB already there, write C3
+*   c = 14      copy at VREFN: read C1 across the 0.3 V step on RB, write C3
+*   c = 16      copy at VREFN: read C1 with RB already there, write C3
 *   c = 18..48  hold, every switch open
 .param ta = {t0}
 .param tp = {t0-8*tclk}
@@ -60,7 +61,10 @@ VRD2 rd2l 0 pwl(0 0 {tp+5*tclk} 0 {tp+5*tclk+e} {vdd} {tp+6*tclk} {vdd} {tp+6*tc
 VWR1 wr1l 0 pwl(0 0 {tp+5*tclk} 0 {tp+5*tclk+e} {vdd} {tp+6*tclk} {vdd} {tp+6*tclk+e} 0)
 VWR3 wr3l 0 pwl(0 0 {tp+5*tclk} 0 {tp+5*tclk+e} {vdd} {tp+6*tclk} {vdd} {tp+6*tclk+e} 0
 + {ta+2*tclk} 0 {ta+2*tclk+e} {vdd} {ta+3*tclk} {vdd} {ta+3*tclk+e} 0
-+ {ta+7*tclk} 0 {ta+7*tclk+e} {vdd} {ta+8*tclk} {vdd} {ta+8*tclk+e} 0)
++ {ta+7*tclk} 0 {ta+7*tclk+e} {vdd} {ta+8*tclk} {vdd} {ta+8*tclk+e} 0
++ {ta+12*tclk} 0 {ta+12*tclk+e} {vdd} {ta+13*tclk} {vdd} {ta+13*tclk+e} 0
++ {ta+14*tclk} 0 {ta+14*tclk+e} {vdd} {ta+15*tclk} {vdd} {ta+15*tclk+e} 0
++ {ta+16*tclk} 0 {ta+16*tclk+e} {vdd} {ta+17*tclk} {vdd} {ta+17*tclk+e} 0)
 VRD0 rd0l 0 pwl(0 0 {tp+6*tclk} 0 {tp+6*tclk+e} {vdd} {tp+7*tclk} {vdd} {tp+7*tclk+e} 0
 + {ta+7*tclk} 0 {ta+7*tclk+e} {vdd} {ta+8*tclk} {vdd} {ta+8*tclk+e} 0
 + {ta+9*tclk} 0 {ta+9*tclk+e} {vdd} {ta+11*tclk} {vdd} {ta+11*tclk+e} 0)

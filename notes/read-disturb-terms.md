@@ -4,7 +4,7 @@
 (read up / down) at tt in fast mode, 0.61e-3 / 0.77e-3 in low-power mode, and up to 1.38e-3 at
 ff_hot in fast mode, against 0.5e-3 (`signoff sim signoff/aalmic.toml inject`, schematic).
 
-**Cause:** RB carries about 2.3 to 3.3 fF to fixed nodes in fast mode. The four read switches off
+**Cause:** RB carries about 2.3 to 2.8 fF to fixed nodes in fast mode. The four read switches off
 (w = 0.15 um, bsw) measure 0.63 fF at tt (a ramp on RB in a scratch deck), the wire estimate is
 0.5 fF, and the rest, about 1.2 to 1.4 fF at tt in fast mode and 0.1 to 0.4 fF in low-power mode,
 is the buffer's input and the way it follows a step.

@@ -11,7 +11,7 @@
 + RD0 RD0B RD1 RD1B RD2 RD2B RD3 RD3B WR0 WR0B WR1 WR1B WR2 WR2B WR3 WR3B
 + IN0 IN0B IN1 IN1B IN2 IN2B IN3 IN3B
 + S01 S01B S02 S02B S03 S03B S12 S12B S13 S13B S23 S23B AZ AZB
-+ kread=0.126f kwrite=0.816f kinit=0.707f
++ kread=0.25f kwrite=0.816f kinit=0.707f
 
 * ---- capacitors: 2 pF cap_cmim (36.5 um square at 1.5 fF/um2); top plate on the DAC node,
 * bottom plate (the one with the larger parasitic to substrate) on VSS. 2 pF keeps the DAC's kT/C
@@ -29,11 +29,12 @@ XC3 C3 VSS cap_cmim w=36.5e-6 l=36.5e-6
 * A read's own coupling cancels over its closing and opening, so kread trims the share: W is read
 * through every share, and its read switch's charge reaches F through the share switch.
 
-* read: Cx onto RB, minimum width for the least capacitance on RB (read disturb)
-XRD0 VDD VSS VREFN BO C0 RB RD0 RD0B bsw w=0.15u
-XRD1 VDD VSS VREFN BO C1 RB RD1 RD1B bsw w=0.15u
-XRD2 VDD VSS VREFN BO C2 RB RD2 RD2B bsw w=0.15u
-XRD3 VDD VSS VREFN BO C3 RB RD3 RD3B bsw w=0.15u
+* read: Cx onto RB. 0.3 um rather than the minimum: at 0.15 and 0.22 um a read across 0.3 V had
+* not settled at ss_cold in fast mode (notes: minimum read switches left reads unsettled).
+XRD0 VDD VSS VREFN BO C0 RB RD0 RD0B bsw w=0.3u
+XRD1 VDD VSS VREFN BO C1 RB RD1 RD1B bsw w=0.3u
+XRD2 VDD VSS VREFN BO C2 RB RD2 RD2B bsw w=0.3u
+XRD3 VDD VSS VREFN BO C3 RB RD3 RD3B bsw w=0.3u
 CKRD0 RD0B C0 {kread}
 CKRD1 RD1B C1 {kread}
 CKRD2 RD2B C2 {kread}

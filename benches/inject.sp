@@ -5,7 +5,7 @@
 .param tclk  = {fast > 0.5 ? 62.5n : 625n}
 .param t0    = {8*tclk}
 .param e     = 0.2n
-.param steps = 100
+.param steps = {fast > 0.5 ? 300 : 100}
 
 * ---- supplies, references, bias ----------------------------------------------------------------
 VDD vdd 0 {vdd}
@@ -112,10 +112,8 @@ CWBO bo 0 15f
 CWRP vrefp 0 30f
 CWRN vrefn 0 40f
 
-* Step tclk/100. Against tclk/300 every per-event figure moved by 3.1 uV or less and k_read by
-* 2e-6 or less (tt in both modes, ss_cold in fast mode), except at ss_cold in fast mode the read at
-* VREFN after the step down (q_read_lo 74.5 against 42.6 uV, k_read_down 0.80e-3 against
-* 1.01e-3), which the buffer has not settled by the end of its clock at either step.
+* Step tclk/300 in fast mode: at ss_cold the read at VREFN after the step down still moved by
+* 14 uV from tclk/100. tclk/100 in low-power mode: every figure within 1.2 uV of tclk/300 at tt.
 .tran {tclk/steps} {t0+49*tclk} 0 {tclk/steps}
 VTC tcnode 0 {tclk}
 VT0 t0node 0 {t0}

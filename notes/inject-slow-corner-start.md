@@ -12,4 +12,4 @@ jump on RB is most likely FB's step onto the input cascode (mechanism not isolat
 
 **Fix:** the bench starts with a sample phase closed from t = 0 (defined operating point), then
 three copies leave C0, C2 at VREFN and C1, C3 at VREFP, one clock of hold, then the real sample
-phase. Same run after the fix: INIT error 0.22 LSB, copy at VREFN within 77 uV.
+phase. Same run after the fix: INIT error 0.23 LSB, write at VREFN +76.8 uV.

@@ -1,11 +1,11 @@
 # Write residue still changes with level
 
 **Failed:** with the ENB coupling capacitors in place of dummies, the charge the write switch
-leaves on its capacitor still depends on level: +45.4 / -43.7 uV at 0.15 / 0.45 V at tt, fast
-mode; +76.5 / -16.1 uV at ss_cold, fast; -18.1 / -120.7 uV at ff_hot, low-power (`signoff sim
+leaves on its capacitor still depends on level: +45.7 / -43.9 uV at 0.15 / 0.45 V at tt, fast
+mode; +76.8 / -8.1 uV at ss_cold, fast; -17.5 / -123.6 uV at ff_hot, low-power (`signoff sim
 signoff/aalmic.toml inject`, schematic, figures q_write_lo_uv / q_write_hi_uv). The model's
-code-density test with those two ends as a copy error gives DNL of +-0.19 LSB (tt) to +-0.44 LSB
-(ff_hot).
+code-density test with +45 / -45 uV as a copy error gives DNL of +-0.19 LSB, and with -18 / -121
+uV +-0.44 LSB.
 
 **Cause:** the coupling from ENB is a constant charge. After the main device cuts off, its gate
 still falls from about V + Vth to VSS through the overlap capacitance onto the capacitor, a charge

@@ -7,7 +7,7 @@ signoff/aalmic.toml inject`, schematic, figures q_write_lo_uv / q_write_hi_uv). 
 code-density test with +45 / -45 uV as a copy error gives DNL of +-0.19 LSB, and with -18 / -121
 uV +-0.44 LSB.
 
-**Cause:** the coupling from ENB is a constant charge. After the main device cuts off, its gate
+**Cause (estimate of the mechanism):** the coupling from ENB is a constant charge. After the main device cuts off, its gate
 still falls from about V + Vth to VSS through the overlap capacitance onto the capacitor, a charge
 that grows with the level V. The constant part moves with the corner because the channel charge
 follows VDD - Vth while the coupling follows VDD.

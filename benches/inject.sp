@@ -21,7 +21,7 @@ XDFQ vdd 0 fql fq fqb swdrv
 
 * ---- logic pulses, high from clock a to clock b --------------------------------------------------
 * Clock c starts at t0 + c tclk. Each event is followed by a clock of rest, so it is measured alone.
-* Every read comes with a write or a share, as in a conversion: the buffer unloaded rang at ss_cold.
+* Every read comes with a write or a share, as in a conversion.
 *   c = -8..-5  a previous sample phase, closed from t = 0, so that the operating point is defined
 *   c = -4..-2  copies that leave C0, C2 at VREFN and C1, C3 at VREFP, a full scale away from INIT
 *   c = -1      hold, every switch open

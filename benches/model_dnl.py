@@ -71,7 +71,6 @@ def main():
     for v, e in copy:
         print("# copy error at %.3f V: %+.3f LSB (nominal devices)" % (v, e / lsb))
     print("# bounds, not simulated: mismatch of e_copy +-%.2f LSB, cap_err %s" % (E_COPY_LSB, CAP_ERR))
-    print("param_q_read_uv = %.4g" % (bp["q_read"] * 1e6))
     print("param_k_read = %.4g" % bp["k_read"])
     print("dnl_max_lsb = %.4f" % worst[0])
     print("dnl_min_lsb = %.4f" % worst[1])

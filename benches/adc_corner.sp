@@ -34,6 +34,7 @@ VIN vins 0 pwl(0 0.1590
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
+.option klu
 .tran {tclk/tdiv} {trst+6.5*tconv} 0 {tclk/tdiv}
 .control
 set num_threads=1

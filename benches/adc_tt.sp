@@ -38,7 +38,7 @@ VIN vins 0 pwl(0 0.1557
 RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
-.option reltol=1e-3
+.option reltol=1e-3 klu
 .tran {tclk/50} {trst+13.5*tconv} 0 {tclk/50}
 .control
 set num_threads=1

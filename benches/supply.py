@@ -39,7 +39,7 @@ DECK = """* supply: analog current, {mode} mode
 .param fast={fast}
 .param tclk={tclk}
 .param trst={trst}
-.option reltol={reltol} method=gear
+.option reltol={reltol} method=gear klu
 VDD vdd 0 pwl(0 0 0.5u {{vdd}})
 VRP vrps 0 0.45
 RRP vrps vrefp 100

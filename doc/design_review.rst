@@ -102,3 +102,78 @@ the reason for none, and what guards it now.
      - finding
      - fix
      - guarded by, and state
+   * - L1 (high)
+     - The write switch's residue changes with level (-40 / -352 uV at 0.15 / 0.45 V, tt).
+     - The MOS dummies are gone: each switch's opening charge, nearly constant since its
+       bootstrapped gate-source voltage is, is cancelled by a coupling capacitor from its ENB line
+       to its capacitor node (0.816 fF on a 1 um write switch), drawn as metal overlap. The
+       residue still moves by 90 to 125 uV across the range (notes/write-residue-level.md).
+     - `inject` prints the read, write and share residues at 0.15 and 0.45 V at every corner and
+       mode; the model takes them as tables against level (`model_dnl`, `model_agree`). Partly
+       fixed: write +45.7 / -43.9 uV at tt fast (schematic).
+   * - L2 (high)
+     - Read disturb and read charge use the whole static budget (k_read 1.6e-3, q_read 18 to
+       95 uV at ss_cold).
+     - Read switches 0.3 um (0.15 um did not settle at ss_cold), RB-side diffusion shared in the
+       layout; read charge cancelled by the read coupling: q_read within 8.2 uV at ss_cold. k_read
+       stays 0.75e-3 to 1.79e-3 (notes/read-disturb-terms.md): the buffer's input and RB's level
+       after a read are the rest.
+     - `inject` (k_read up and down, q_read at both ends, both modes); `model_dnl`. Open:
+       signoff/pending (model_dnl).
+   * - L3 (high)
+     - Hold droop at ff_hot in low-power mode (1.17 mV on a held capacitor; C_az unmeasured).
+     - Narrower switches on every DAC node (read and share 0.3 um, write 1 um, INIT 0.8 um): 270 uV
+       worst DAC node over 30 clocks at ff_hot low-power (schematic). C_az: see the buffer's row
+       in signoff/pending.
+     - `inject` prints the droop of C0..C3 and C_az at every corner and mode; `adc_corner`
+       ff_hot fast=0.
+   * - L4 (high)
+     - SEL closes with the share while BO still holds the copied level; the top plate goes below
+       ground.
+     - SEL closes at the falling edge of the share clock (the sequencer's SEL = its share-compare
+       flip-flop AND a falling-edge copy of it). The code path still leaves 1.19 mV of offset at
+       ff_hot low-power from the top plate's drift (notes/cmp-offset-on-the-code-path.md, three
+       attempts).
+     - `logic` (SEL low in the first half of a share, high in its second half), `seq_charge`;
+       row cmp_path_offset (`cmp_path`: nine compares on the code path of 0.441 V, ff_hot
+       low-power): missed, signoff/pending.
+   * - L5 (high)
+     - The bias current's spread works against the buffer at both ends.
+     - BFIX
+     - `copy` (copy_settle), `buf_ac` (buf_gain, buf_pm), `supply`. BSTATE
+   * - L6 (high)
+     - inject starts with its INIT switches closed at t = 0.
+     - inject starts from a previous conversion's state, switches open, then a real sample phase
+       (notes/inject-slow-corner-start.md).
+     - Row inject_init (every INIT level within 1 LSB, every corner and mode): met, 0.06 to 0.31
+       LSB (schematic).
+   * - L7 (high)
+     - The model is not all from this corner.
+     - The model reads from this corner's runs: the charges as tables against level and k_read
+       from `inject`, the leakage from inject's hold, the copy error against level from
+       `copy_offset` (nominal devices, plus the copy_offset rows' bound of 0.3 LSB for mismatch,
+       both signs, in `model_dnl`); the compare sees BO (the trial plus the copy error). Not yet
+       read: the buffer's gain (its effect is inside the copy error), the comparator's offset on
+       the code path, noise (issue of the model's SNDR).
+     - `model_dnl`, `model_agree`; tests/test_model.py, tests/test_blockparams.py.
+   * - L8 (low)
+     - CI time.
+     - Whole-ADC benches at T/50 and reltol 1e-3 in fast mode, T/100 and 3e-4 in low-power mode
+       (notes/whole-adc-step.md); cmp_offset at T/150 with a 6-step bisection; CI prints each
+       bench's run time (one thread a run, so CPU time) and its own wall and CPU time.
+     - `.ci/run`. CISTATE
+   * - L9 (medium)
+     - Benches differ from the circuit they stand for.
+     - inject instantiates dac_core, the real comparator on BO and swdrv lines. BENCHFIX
+     - The benches themselves.
+   * - L10 (low)
+     - Documents disagree with the runs.
+     - Figures in the README and the datasheet are copied from the run's own table and name the
+       run and the view; bsw's comment says what a device sees at a closing.
+     - This table.
+   * - L11 (high)
+     - The first conversion after reset is wrong at ss_cold.
+     - Eight clocks of reset release in the sample state; the datasheet's reset time (2 us fast,
+       10 us low-power) is the benches' (notes/first-conversion-after-reset.md).
+     - Row adc_first_conversion (adc_corner converts its first input again at the end): 0 LSB at
+       ss_cold fast, 0 to 1 LSB at ff_hot low-power (schematic).

@@ -7,10 +7,11 @@ up to 20 minutes a run and 97 CPU-minutes in all, adc_tt 28.5 minutes in one run
 **Cause:** the step is set by the truncation error at the switch edges and by the largest step
 between them (about 160 points a clock at T/100); each point costs about 25 ms for the 650 PSP
 devices of the ADC. abstol = 1e-10 and vntol = 1e-5 saved nothing (311 s against 313 s for the
-first 74 clocks at ss_cold); reltol 1e-3 saved 15%, T/50 29%, both together 43%.
+first 74 clocks at ss_cold); reltol 1e-3 saved 15%, T/50 29%, both together 43%. The KLU
+solver (`.option klu`) then took 135 s against 177 s for the same 6881 time points.
 
-**Fix:** fast mode runs at T/50 with reltol 1e-3, low-power mode at T/100 with reltol 3e-4
-(adc_corner, adc_tt, supply). Runs of adc_corner, schematic, 2026-12-23:
+**Fix:** fast mode runs at T/50 with reltol 1e-3, low-power mode at T/100 with reltol 3e-4, both
+with KLU (adc_corner, adc_tt, supply). Runs of adc_corner, schematic, 2026-12-23:
 
 | corner, mode | step, reltol | codes of the six inputs | run time |
 |---|---|---|---|

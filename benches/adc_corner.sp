@@ -7,14 +7,13 @@
 * EOC with the input sampled 30 clocks before it and prints inl_lsb, reversals and first_err_lsb.
 * The first conversion starts at the ninth clock after RST_N rises; the run stops at 6.5
 * conversion times, after the sixth EOC and before a seventh.
-* Step T/50 and reltol 1e-3 in fast mode, T/100 and reltol 3e-4 in low-power mode, where T/50
-* and 1e-3 moved codes by up to 2 (notes/whole-adc-step.md).
+* Step T/50 with reltol 1e-3 in fast mode and 3e-4 in low-power mode, where 1e-3 moved codes by
+* up to 2 (notes/whole-adc-step.md).
 .include $ROOT/cells/aalmic.spice
 .param tclk = {fast > 0.5 ? 62.5n : 625n}
 .param trst = {fast > 0.5 ? 2u : 10u}
 .param tv = {trst + 16*tclk}
 .param tconv = {32*tclk}
-.param tdiv = {fast > 0.5 ? 50 : 100}
 .csparam fast_mode = {fast}
 VDD vdd 0 pwl(0 0 0.5u {vdd})
 VRP vrps 0 0.45
@@ -35,7 +34,7 @@ RIN vins vin 1k
 XADC vdd 0 vin vrefp vrefn clk rstn start fastp
 + d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 eoc aalmic
 .option klu
-.tran {tclk/tdiv} {trst+6.5*tconv} 0 {tclk/tdiv}
+.tran {tclk/50} {trst+6.5*tconv} 0 {tclk/50}
 .control
 set num_threads=1
 set wr_singlescale

@@ -29,7 +29,7 @@ from aalmic_py.spice import (cell_includes, figure, run_ngspice, top_netlist,  #
                              write_spiceinit)
 
 # clock period, reset time, step divisor and reltol (as adc_corner, notes/whole-adc-step.md)
-MODES = {"fast": (62.5e-9, 2e-6, 50, 1e-3), "lp": (625e-9, 10e-6, 100, 3e-4)}
+MODES = {"fast": (62.5e-9, 2e-6, 50, 1e-3), "lp": (625e-9, 10e-6, 50, 3e-4)}
 
 DECK = """* supply: analog current, {mode} mode
 .include {header}

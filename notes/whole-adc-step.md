@@ -23,6 +23,5 @@ KLU (adc_corner, adc_tt, supply). Runs of adc_corner, schematic, 2026-12-23:
 
 In fast mode the codes did not change at half the step and a third of the reltol. In low-power
 mode reltol 1e-3 moved codes by up to 2, and T/50 against T/100 at 3e-4 moved none, so that mode
-keeps 3e-4. Run times are wall times with the machine loaded by other runs, without KLU; the
-ff_hot low-power runs were made with the switch section before its rewrite (the same for all
-three).
+keeps 3e-4. Run times are wall times with the machine loaded by other runs, without KLU; all
+were made with the switch section before its rewrite (MOS dummies), the same circuit in each pair.

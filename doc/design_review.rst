@@ -177,3 +177,62 @@ the reason for none, and what guards it now.
        10 us low-power) is the benches' (notes/first-conversion-after-reset.md).
      - Row adc_first_conversion (adc_corner converts its first input again at the end): 0 LSB at
        ss_cold fast, 0 to 1 LSB at ff_hot low-power (schematic).
+
+4. Review of the changed design
+-------------------------------
+
+The design section of the datasheet (switches without MOS dummies, SEL from the middle of the
+share, eight clocks of reset release) was read by one reviewer who had only the specification and
+that section, hunting faults with failing cases (hand arithmetic, nothing simulated). That review
+was made after the circuit had been changed, not before as the review rules ask; its findings are
+below with what guards each now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - finding
+     - guarded by
+     - state
+   * - D1 (low)
+     - The switches are bootstrapped NMOS without dummies, where the specification's block list
+       names transmission gates with dummies.
+     - The plan's fix for R4 (transmission gates do not conduct near VREFP at ss_cold); this
+       table and the datasheet's section 4.2 record it.
+     - Recorded: a deviation from the specification's block list, taken for the R4 fault.
+   * - D2 (high)
+     - Read errors add up on a bound that is read many times; the read coupling nets to zero over a
+       read.
+     - `inject` (q_read at both ends, k_read up and down); `model_dnl` carries both over every
+       code path.
+     - q_read within 8.2 uV at ss_cold; k_read 0.75e-3 to 1.79e-3 against 0.5e-3: open (L2).
+   * - D3 (medium)
+     - A FAST change without reset would leave the bias in the wrong mode.
+     - Not a fault of the circuit: FAST is synchronised every clock and a change aborts the
+       conversion and spends one slot (doc/interface.md); the `logic` bench's mode_change case.
+       The datasheet's section 4 did not say so; it does now.
+     - Held (logic bench).
+   * - D4 (medium)
+     - INIT settles to within 1 LSB only, with an error that follows the previous conversion.
+     - Row inject_init (the sample phase starts a full scale away); adc_corner's inputs step by
+       up to 0.28 V from one conversion to the next.
+     - inject_init 0.06 to 0.31 LSB (schematic); model_agree carries what is left.
+   * - D5 (medium)
+     - The share switch has neither dummy nor coupling.
+     - `inject` (q_share at both ends, every corner and mode); the read coupling of W trims the
+       share.
+     - q_share within 15 uV except ff_hot low-power (+44 uV at 0.15 V), schematic.
+   * - D6 (medium)
+     - Couplings trimmed at tt drift over the corners with opposite signs.
+     - `inject` at every corner and mode; the crossings (notes/crossings.md).
+     - Write residue +76.8 uV at ss_cold, -124 uV at ff_hot (schematic): open, L1.
+   * - D7 (medium)
+     - Hold droop in low-power mode has no budget in the design text.
+     - Budget R5 and L3 (0.3 mV a conversion); `inject` droop of every held node.
+     - DAC nodes 270 uV at ff_hot low-power (schematic); C_az: see L3.
+   * - D8 (medium)
+     - A read 0.3 V above the previous BO starts with its bootstrap referred to the old BO.
+     - `inject` reads across a full 0.3 V step on RB both ways at every corner; `copy` from a
+       full-scale step; the crossings at 1.08 V.
+     - Reads settle at 0.3 um (notes/read-switch-width-settling.md).

@@ -79,7 +79,8 @@ within VCM +- 0.15 V for inputs in range.
 
 RST_N clears the sequencer at once; FAST_Q follows FAST while RST_N is low and for the eight
 release clocks, so the bias, the buffer's auto-zero and the comparator's stored offset settle in
-the mode that will be used.
+the mode that will be used. Later, FAST is synchronised every clock; a change of it aborts a
+running conversion without EOC and spends one 32-clock slot in the sample state.
 
 ## 5. Performance
 

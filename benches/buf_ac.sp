@@ -1,218 +1,162 @@
-* buf_ac: loop gain of the DAC buffer in use, on its copy and its share load, at 0.15 V and 0.45 V
+* ============================================================================================
+* buf_ac.sp: loop gain of the DAC buffer on its copy and share loads
+* ============================================================================================
+* pm_deg, gain_db and bw_mhz are the worst phase margin, DC loop gain and closed-loop -3 dB
+* bandwidth over four cases: the copy load (C1 through its write switch) and the share load
+* (C1 through S01, and the comparator's Cs through SEL), each with C0 read at 0.15 and 0.45 V.
+* The loop is opened at dac_core's BOUT port, ahead of the FB switch, the shield and every load.
+* Tian's two injections there (VINJ in series, IINJ into BO) give the loop gain
+* T = (Tv Ti - 1) / (Tv + Ti + 2) for a loop broken at one node, whatever the impedances.
 *
-* Prints pm_deg (worst phase margin), gain_db (worst DC loop gain, i.e. the open-loop DC gain in
-* unity feedback) and bw_mhz (worst closed-loop -3 dB bandwidth) over four cases: the copy load
-* (a 2 pF DAC capacitor through its write switch) and the share load (the comparator's 2 pF Cs
-* through its SEL switch), each with the read capacitor at 0.15 V and at 0.45 V.
-*
-* The loop is as in use: RB is fed from a 2 pF DAC capacitor through a minimum read switch, the
-* BO-driven shield couples BO back to RB (25 fF) beside the input pair's own gate capacitance, and
-* FB closes on BO through its switch. The read switch's resistance and that coupling make the pole
-* RC that a stiff source on the input would hide, so no source drives RB here.
-* The DAC parts are the kit capacitors and the bootstrapped switches (cell bsw) at the sizes and
-* estimated wire loads of the DAC core, built here around the buffer so that the loop can be
-* opened between the buffer's OUT pin and BO, ahead of both the FB switch and the shield.
-* Off switches that only load the capacitor nodes (three INIT and five share switches) are left
-* out; every switch on RB and BO is present.
-*
-* Method: Tian's two-injection method at the OUT pin. A 0 V source (VINJ) in series between OUT
-* and BO and a current source (IINJ) into BO; one AC run drives each. With Tv = -v(OUT)/v(BO)
-* (voltage injection) and Ti = -i_driver/i_load (current injection), the loop gain is
-* T = (Tv*Ti - 1)/(Tv + Ti + 2). It is exact for a loop broken at one node, whatever the impedance
-* on either side of it, and every path by which BO returns to the buffer's inputs (FB switch,
-* shield, read bus, load) lies beyond that node; the Miller loop inside the buffer is local and
-* stays closed. T = H/(1-H) is not used: the read switch and shield make the feedback other than
-* a plain unity return.
-*
-* Operating point: switches driven by bench pulses (1 ns edges, 100 Ohm, break-before-make) run a
-* sample phase (auto-zero, INIT, top-plate reset, RB on VREFN) of six clocks, long enough for the
-* auto-zero loop to settle from the undefined state at t = 0, and then the case's configuration
-* for four clocks. The control lines then keep their final levels, and the nodes that hold charge
-* are read at the end of that transient and held at those values for the AC runs:
-*  - through 1 MH (a DC short, an open circuit at AC: 0.6 GOhm at 100 Hz) where the node is part of
-*    the loop's small-signal path: the read capacitor C0, the written capacitor C1, the
-*    comparator's floating Cs top plate XP, and Cs's bottom plate BP in the copy case (in the
-*    share case SEL puts BP on BO and it is not held). The DC gain is read at 10 Hz (the
-*    dominant pole, crossover over DC gain, lies near 150 Hz in low-power mode and 1 kHz in fast
-*    mode: 0.02 dB at most; these nodes carry no current), the margin and bandwidth at MHz, where
-*    the holds are open;
-*  - through 10 kOhm elsewhere: the bootstrapped gates of the closed switches (a switch with no DC
-*    current has no gm, so holding its gate changes only its ~1 fF of channel charge), C_az (AC
-*    ground either way), the idle capacitors, the comparator's other held plates and its SR latch
-*    (a bistable left free makes the operating point fail).
-* The closed-loop response is driven from the bottom plate of the read capacitor.
+* The use state is reached by a transient: six clocks of sample phase from swdrv lines, then the
+* case's switches for four clocks. Its end is then held for the AC runs. Each logic input keeps
+* its last level, and the nodes that only hold charge are tied to their end values, through
+* 1 MH where the node is in the loop's small-signal path and 10 kOhm elsewhere. The bias nodes
+* and the buffer's bias and booster nodes are held through 1 MH, and the buffer's stage-1 output
+* X through 1 GH. Without them Newton finds a latched state (OUT near VDD with the input
+* cascodes off) or none. The DC gain is read at 10 Hz, where 1 GH is 63 GOhm.
 
 .param tck = {62.5n + (1 - fast) * 562.5n}
-.param ts = {6 * tck}
+.param ts  = {6 * tck}
+.param e   = 1n
 .param lev = 0.45
 .param cpy = 1
 .csparam tckv = {tck}
 
 .include "$ROOT/cells/bias.spice"
+.include "$ROOT/cells/swdrv.spice"
 .include "$ROOT/cells/buffer.spice"
 .include "$ROOT/cells/bsw.spice"
+.include "$ROOT/cells/dac_core.spice"
 .include "$ROOT/cells/comparator.spice"
 
-* ---- supply, bias, references ---------------------------------------------------------------
+* ---- supply, references, bias ----------------------------------------------------------------
 VDD  vdd0 0 {vdd}
 RDD  vdd0 vdd 1
-VFQ  fq0 0 {fast * vdd}
-RFQ  fq0 fq 100
-XBIAS vdd 0 fq ibuf icmp bias
-* the read capacitor's level comes in through VREFP (INIT of C0); VREFN = 0.15 V
+* C0's level comes in through VREFP
 VRP  vrp0 0 {lev}
 RRP  vrp0 vrefp 100
 VRN  vrn0 0 0.15
 RRN  vrn0 vrefn 100
-* comparator input, 1 kOhm source
 VVIN vin0 0 0.3
 RVIN vin0 vin 1k
+VFQ  fql  0 {fast * vdd}
+XDFQ vdd 0 fql fq fqb swdrv
+XBIAS vdd 0 fq ibuf icmp bias
 
-* ---- switch controls: X high closes; all open at t = 0, sample-phase switches close at 2 ns ------
-* opening edges at ts, closing edges at ts + 2 ns (break-before-make), 1 ns each
-.param t1 = 2n
-.param t2 = 3n
-.param o1 = {ts}
-.param o2 = {ts + 1n}
-.param c1 = {ts + 2n}
-.param c2 = {ts + 3n}
-.param rs1 = {ts - tck / 2}
-.param rs2 = {ts - tck / 2 + 1n}
-* sample-phase lines: closed from t1 to o1
-VSMP1 s1 0 dc 0 pwl(0 0 {t1} 0 {t2} {vdd} {o1} {vdd} {o2} 0)
-VSMP0 s0 0 dc {vdd} pwl(0 {vdd} {t1} {vdd} {t2} 0 {o1} 0 {o2} {vdd})
-* top-plate reset opens half a clock before the others
-VRST1 r1 0 dc 0 pwl(0 0 {t1} 0 {t2} {vdd} {rs1} {vdd} {rs2} 0)
-VRST0 r0 0 dc {vdd} pwl(0 {vdd} {t1} {vdd} {t2} 0 {rs1} 0 {rs2} {vdd})
-* use-phase lines: closed from c1 on
-VUSE1 u1 0 dc 0 pwl(0 0 {c1} 0 {c2} {vdd})
-VUSE0 u0 0 dc {vdd} pwl(0 {vdd} {c1} {vdd} {c2} 0)
-* the case's lines: copy (WR1) or share (S01, SEL)
-VCPY1 w1 0 dc 0 pwl(0 0 {c1} 0 {c2} {vdd * cpy})
-VCPY0 w0 0 dc {vdd} pwl(0 {vdd} {c1} {vdd} {c2} {vdd * (1 - cpy)})
-VSHR1 h1 0 dc 0 pwl(0 0 {c1} 0 {c2} {vdd * (1 - cpy)})
-VSHR0 h0 0 dc {vdd} pwl(0 {vdd} {c1} {vdd} {c2} {vdd * cpy})
-VLO  lo 0 0
-VHI  hi 0 {vdd}
-RS1 s1 smp 100
-RS0 s0 smpb 100
-RR1 r1 rst 100
-RR0 r0 rstb 100
-RU1 u1 use 100
-RU0 u0 useb 100
-RW1 w1 wr 100
-RW0 w0 wrb 100
-RH1 h1 shr 100
-RH0 h0 shrb 100
-RLO lo off 100
-RHI hi offb 100
-* AZ follows the sample phase; the FB switch closes with AZB
-RAZ1 s1 az 100
-RAZ0 s0 azb 100
+* ---- logic lines, 1 ns edges -----------------------------------------------------------------
+* The top-plate reset opens half a clock before the rest of the sample phase.
+VSMP smpl 0 dc 0 pwl(0 {vdd} {ts} {vdd} {ts + e} 0)
+VRST rstl 0 dc 0 pwl(0 {vdd} {ts - tck / 2} {vdd} {ts - tck / 2 + e} 0)
+VUSE usel 0 dc 0 pwl(0 0 {ts} 0 {ts + e} {vdd})
+VCPY cpyl 0 dc 0 pwl(0 0 {ts} 0 {ts + e} {vdd * cpy})
+VSHR shrl 0 dc 0 pwl(0 0 {ts} 0 {ts + e} {vdd * (1 - cpy)})
+VLO  lo   0 0
+VHI  hi   0 {vdd}
 
-* ---- DAC parts around the buffer ----------------------------------------------------------
-* C0 (the read capacitor, INIT to VREFP = lev) and C1 (INIT to VREFN; the written capacitor in the
-* copy case, C0's share partner in the share case); C2, C3 idle. C0's bottom plate carries the
-* closed-loop excitation.
-XC0 c0 c0b cap_cmim w=36.5e-6 l=36.5e-6
-VEXC c0b 0 dc 0 ac 0
-XC1 c1 0 cap_cmim w=36.5e-6 l=36.5e-6
-XC2 c2 0 cap_cmim w=36.5e-6 l=36.5e-6
-XC3 c3 0 cap_cmim w=36.5e-6 l=36.5e-6
-CW0 c0 0 8f
-CW1 c1 0 8f
-CW2 c2 0 8f
-CW3 c3 0 8f
-* read switches (bootstrap lifted from BO), each with its dummy on the capacitor: RD0 in use,
-* RD1 during the sample phase
-XRD0 vdd 0 vrefn bo c0 rb use useb bsw w=0.3u
-XDRD0 c0 useb c0 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRD1 vdd 0 vrefn bo c1 rb smp smpb bsw w=0.3u
-XDRD1 c1 smpb c1 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRD2 vdd 0 vrefn bo c2 rb off offb bsw w=0.3u
-XDRD2 c2 offb c2 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XRD3 vdd 0 vrefn bo c3 rb off offb bsw w=0.3u
-XDRD3 c3 offb c3 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* write switches
-XWR0 vdd 0 vrefn bo bo c0 off offb bsw w=2u
-XDWR0 c0 offb c0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XWR1 vdd 0 vrefn bo bo c1 wr wrb bsw w=2u
-XDWR1 c1 wrb c1 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XWR2 vdd 0 vrefn bo bo c2 off offb bsw w=2u
-XDWR2 c2 offb c2 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XWR3 vdd 0 vrefn bo bo c3 off offb bsw w=2u
-XDWR3 c3 offb c3 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u
-* INIT switches (bootstrap from the reference), closed in the sample phase
-XIN0 vdd 0 vrefn vrefp vrefp c0 smp smpb bsw w=1u
-XDIN0 c0 smpb c0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XIN1 vdd 0 vrefn vrefn vrefn c1 smp smpb bsw w=1u
-XDIN1 c1 smpb c1 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XIN2 vdd 0 vrefn vrefp vrefp c2 smp smpb bsw w=1u
-XDIN2 c2 smpb c2 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XIN3 vdd 0 vrefn vrefn vrefn c3 smp smpb bsw w=1u
-XDIN3 c3 smpb c3 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-* share switch C0-C1 with its dummies
-XS01 vdd 0 vrefn bo c0 c1 shr shrb bsw w=1u
-XDS01A c0 shrb c0 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XDS01B c1 shrb c1 0 sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-* FB switch: closed except during auto-zero (EN = AZB)
-XFB vdd 0 vrefn bo bo fb azb az bsw w=1u
-* estimated wire loads of the core: RB to the BO-driven shield, RB to fixed nodes, BO routing
-CRBS rb bo 25f
-CRBF rb 0 0.5f
-CBO bo 0 60f
+* ---- switch drivers --------------------------------------------------------------------------
+XDIN0 vdd 0 smpl IN0 IN0B swdrv
+XDIN1 vdd 0 smpl IN1 IN1B swdrv
+XDIN2 vdd 0 smpl IN2 IN2B swdrv
+XDIN3 vdd 0 smpl IN3 IN3B swdrv
+XDAZ  vdd 0 smpl AZ  AZB  swdrv
+XDRD1 vdd 0 smpl RD1 RD1B swdrv
+XDSMP vdd 0 smpl SMP SMPB swdrv
+XDRST vdd 0 rstl RST RSTB swdrv
+XDRD0 vdd 0 usel RD0 RD0B swdrv
+XDWR1 vdd 0 cpyl WR1 WR1B swdrv
+XDS01 vdd 0 shrl S01 S01B swdrv
+XDSEL vdd 0 shrl SEL SELB swdrv
 
-* ---- the buffer, its output opened for injection ---------------------------------------------
-XBUF vdd 0 ibuf rb fb outa az azb vrefn buffer
+* ---- DAC core, loop opened at BOUT -----------------------------------------------------------
+XDAC vdd 0 vrefp vrefn rb bo outa ibuf
++ RD0 RD0B RD1 RD1B lo hi lo hi
++ lo hi WR1 WR1B lo hi lo hi
++ IN0 IN0B IN1 IN1B IN2 IN2B IN3 IN3B
++ S01 S01B lo hi lo hi lo hi lo hi lo hi
++ AZ AZB dac_core
 VINJ bo outa dc 0 ac 0
 IINJ 0 bo dc 0 ac 0
+* closed-loop excitation: a current into C0, read as V(BO) / V(C0)
+IEXC 0 xdac.c0 dc 0 ac 0
 
-* ---- the comparator: share load (Cs through SEL), and the bias's second load ------------------
-XCMP vdd 0 icmp vin bo vrefn smp smpb shr shrb rst rstb off cd cdb comparator
+* ---- comparator: share load, and the bias's second load --------------------------------------
+XCMP vdd 0 icmp vin bo vrefn SMP SMPB SEL SELB RST RSTB lo cd cdb comparator
 
-* ---- holds for the nodes that keep charge (open during the transient) ------------------------
-* an inductor where the node must float at AC (read and written capacitors, Cs's top plate), a
-* resistor elsewhere
-RK1 c0 kl1 1e15
+* ---- holds, open during the transient ---------------------------------------------------------
+RK1 xdac.c0 kl1 1e15
 LK1 kl1 k1 1e6
-RK2 c1 kl2 1e15
+VK1 k1 0 0
+RK2 xdac.c1 kl2 1e15
 LK2 kl2 k2 1e6
-RK3 c2 k3 1e15
-RK4 c3 k4 1e15
-RK5 xbuf.caz k5 1e15
-RK6 xrd0.g k6 1e15
-RK7 xwr1.g k7 1e15
-RK8 xs01.g k8 1e15
-RK9 xfb.g k9 1e15
+VK2 k2 0 0
+RK3 xdac.c2 k3 1e15
+VK3 k3 0 0
+RK4 xdac.c3 k4 1e15
+VK4 k4 0 0
+RK5 xdac.xbuf.caz k5 1e15
+VK5 k5 0 0
+RK6 xdac.xrd0.g k6 1e15
+VK6 k6 0 0
+RK7 xdac.xwr1.g k7 1e15
+VK7 k7 0 0
+RK8 xdac.xs01.g k8 1e15
+VK8 k8 0 0
+RK9 xdac.xfb.g k9 1e15
+VK9 k9 0 0
 RK10 xcmp.xp kl10 1e15
 LK10 kl10 k10 1e6
+VK10 k10 0 0
 RK11 xcmp.xm k11 1e15
+VK11 k11 0 0
 RK12 xcmp.lp k12 1e15
+VK12 k12 0 0
 RK13 xcmp.lm k13 1e15
+VK13 k13 0 0
 RK14 xcmp.bp kl14 1e15
 LK14 kl14 k14 1e6
-RK15 cd k15 1e15
-RK16 cdb k16 1e15
-VK1 k1 0 0
-VK15 k15 0 0
-VK16 k16 0 0
-VK2 k2 0 0
-VK3 k3 0 0
-VK4 k4 0 0
-VK5 k5 0 0
-VK6 k6 0 0
-VK7 k7 0 0
-VK8 k8 0 0
-VK9 k9 0 0
-VK10 k10 0 0
-VK11 k11 0 0
-VK12 k12 0 0
-VK13 k13 0 0
 VK14 k14 0 0
+RK15 cd k15 1e15
+VK15 k15 0 0
+RK16 cdb k16 1e15
+VK16 k16 0 0
+RK17 xbias.ng kl17 1e15
+LK17 kl17 k17 1e6
+VK17 k17 0 0
+RK18 xbias.nx kl18 1e15
+LK18 kl18 k18 1e6
+VK18 k18 0 0
+RK19 xbias.nd kl19 1e15
+LK19 kl19 k19 1e6
+VK19 k19 0 0
+RK20 xbias.np kl20 1e15
+LK20 kl20 k20 1e6
+VK20 k20 0 0
+RK21 xbias.nsum kl21 1e15
+LK21 kl21 k21 1e6
+VK21 k21 0 0
+RK22 ibuf kl22 1e15
+LK22 kl22 k22 1e6
+VK22 k22 0 0
+RK23 xdac.xbuf.nb kl23 1e15
+LK23 kl23 k23 1e6
+VK23 k23 0 0
+RK24 xdac.xbuf.dh kl24 1e15
+LK24 kl24 k24 1e6
+VK24 k24 0 0
+RK25 xdac.xbuf.gx kl25 1e15
+LK25 kl25 k25 1e6
+VK25 k25 0 0
+RK26 xdac.xbuf.gd kl26 1e15
+LK26 kl26 k26 1e6
+VK26 k26 0 0
+RK27 xdac.xbuf.x kl27 1e15
+LK27 kl27 k27 1e9
+VK27 k27 0 0
 
 .control
 set num_threads=1
-* results are kept in variables: each AC run opens a new plot
+* results are kept in variables, because each AC run opens a new plot
 set pm_min = 1e9
 set gain_min = 1e9
 set bw_min = 1e9
@@ -227,93 +171,123 @@ foreach cp 1 0
     let tmax = tstop / 1800
     tran $&tmax $&tstop 0 $&tmax
     let nend = length(time) - 1
-    * read the held nodes, then hold them through 1 GOhm
-    let kv = v(c0)[nend]
+    if time[nend] < tstop * 0.999
+      echo "buf_ac: transient stopped early (cpy = $cp, lev = $lv)"
+      quit 1
+    end
+
+    * logic inputs keep their last levels
+    let kv = v(smpl)[nend]
+    alter @vsmp[dc] = kv
+    let kv = v(rstl)[nend]
+    alter @vrst[dc] = kv
+    let kv = v(usel)[nend]
+    alter @vuse[dc] = kv
+    let kv = v(cpyl)[nend]
+    alter @vcpy[dc] = kv
+    let kv = v(shrl)[nend]
+    alter @vshr[dc] = kv
+
+    * held nodes (BP only in the copy case, since SEL puts it on BO in the share case)
+    let kv = v(xdac.c0)[nend]
     alter @vk1[dc] = kv
-    let kv = v(c1)[nend]
+    alter @rk1[resistance] = 1e-3
+    let kv = v(xdac.c1)[nend]
     alter @vk2[dc] = kv
-    let kv = v(c2)[nend]
+    alter @rk2[resistance] = 1e-3
+    let kv = v(xdac.c2)[nend]
     alter @vk3[dc] = kv
-    let kv = v(c3)[nend]
+    alter @rk3[resistance] = 1e4
+    let kv = v(xdac.c3)[nend]
     alter @vk4[dc] = kv
-    let kv = v(xbuf.caz)[nend]
+    alter @rk4[resistance] = 1e4
+    let kv = v(xdac.xbuf.caz)[nend]
     alter @vk5[dc] = kv
-    let kv = v(xrd0.g)[nend]
+    alter @rk5[resistance] = 1e4
+    let kv = v(xdac.xrd0.g)[nend]
     alter @vk6[dc] = kv
-    let kv = v(xwr1.g)[nend]
+    alter @rk6[resistance] = 1e4
+    let kv = v(xdac.xwr1.g)[nend]
     alter @vk7[dc] = kv
-    let kv = v(xs01.g)[nend]
+    alter @rk7[resistance] = 1e4
+    let kv = v(xdac.xs01.g)[nend]
     alter @vk8[dc] = kv
-    let kv = v(xfb.g)[nend]
+    alter @rk8[resistance] = 1e4
+    let kv = v(xdac.xfb.g)[nend]
     alter @vk9[dc] = kv
+    alter @rk9[resistance] = 1e4
     let kv = v(xcmp.xp)[nend]
     alter @vk10[dc] = kv
+    alter @rk10[resistance] = 1e-3
     let kv = v(xcmp.xm)[nend]
     alter @vk11[dc] = kv
+    alter @rk11[resistance] = 1e4
     let kv = v(xcmp.lp)[nend]
     alter @vk12[dc] = kv
+    alter @rk12[resistance] = 1e4
     let kv = v(xcmp.lm)[nend]
     alter @vk13[dc] = kv
+    alter @rk13[resistance] = 1e4
     let kv = v(xcmp.bp)[nend]
     alter @vk14[dc] = kv
-    * the control lines keep their end-of-transient levels as DC values for the AC runs
-    let kv = v(s1)[nend]
-    alter @vsmp1[dc] = kv
-    let kv = v(s0)[nend]
-    alter @vsmp0[dc] = kv
-    let kv = v(r1)[nend]
-    alter @vrst1[dc] = kv
-    let kv = v(r0)[nend]
-    alter @vrst0[dc] = kv
-    let kv = v(u1)[nend]
-    alter @vuse1[dc] = kv
-    let kv = v(u0)[nend]
-    alter @vuse0[dc] = kv
-    let kv = v(w1)[nend]
-    alter @vcpy1[dc] = kv
-    let kv = v(w0)[nend]
-    alter @vcpy0[dc] = kv
-    let kv = v(h1)[nend]
-    alter @vshr1[dc] = kv
-    let kv = v(h0)[nend]
-    alter @vshr0[dc] = kv
-    let kv = v(cd)[nend]
-    alter @vk15[dc] = kv
-    let kv = v(cdb)[nend]
-    alter @vk16[dc] = kv
-    alter @rk15[resistance] = 1e4
-    alter @rk16[resistance] = 1e4
-    let vbo_end = v(bo)[nend]
-    let vrb_end = v(rb)[nend]
-    alter @rk1[resistance] = 1e-3
-    alter @rk2[resistance] = 1e-3
-    alter @rk3[resistance] = 1e4
-    alter @rk4[resistance] = 1e4
-    alter @rk5[resistance] = 1e4
-    alter @rk6[resistance] = 1e4
-    alter @rk7[resistance] = 1e4
-    alter @rk8[resistance] = 1e4
-    alter @rk9[resistance] = 1e4
-    alter @rk10[resistance] = 1e-3
-    alter @rk11[resistance] = 1e4
-    alter @rk12[resistance] = 1e4
-    alter @rk13[resistance] = 1e4
-    * BP floats in the copy case (SEL open); in the share case BO drives it through SEL
     if $cp = 1
       alter @rk14[resistance] = 1e-3
     end
-    * the use phase must have settled: BO on RB within 5 mV
+    let kv = v(cd)[nend]
+    alter @vk15[dc] = kv
+    alter @rk15[resistance] = 1e4
+    let kv = v(cdb)[nend]
+    alter @vk16[dc] = kv
+    alter @rk16[resistance] = 1e4
+    let kv = v(xbias.ng)[nend]
+    alter @vk17[dc] = kv
+    alter @rk17[resistance] = 1e-3
+    let kv = v(xbias.nx)[nend]
+    alter @vk18[dc] = kv
+    alter @rk18[resistance] = 1e-3
+    let kv = v(xbias.nd)[nend]
+    alter @vk19[dc] = kv
+    alter @rk19[resistance] = 1e-3
+    let kv = v(xbias.np)[nend]
+    alter @vk20[dc] = kv
+    alter @rk20[resistance] = 1e-3
+    let kv = v(xbias.nsum)[nend]
+    alter @vk21[dc] = kv
+    alter @rk21[resistance] = 1e-3
+    let kv = v(ibuf)[nend]
+    alter @vk22[dc] = kv
+    alter @rk22[resistance] = 1e-3
+    let kv = v(xdac.xbuf.nb)[nend]
+    alter @vk23[dc] = kv
+    alter @rk23[resistance] = 1e-3
+    let kv = v(xdac.xbuf.dh)[nend]
+    alter @vk24[dc] = kv
+    alter @rk24[resistance] = 1e-3
+    let kv = v(xdac.xbuf.gx)[nend]
+    alter @vk25[dc] = kv
+    alter @rk25[resistance] = 1e-3
+    let kv = v(xdac.xbuf.gd)[nend]
+    alter @vk26[dc] = kv
+    alter @rk26[resistance] = 1e-3
+    let kv = v(xdac.xbuf.x)[nend]
+    alter @vk27[dc] = kv
+    alter @rk27[resistance] = 1e-3
+
+    * BO must have settled on RB
+    let vbo_end = v(bo)[nend]
+    let vrb_end = v(rb)[nend]
     if abs(vbo_end - vrb_end) > 5e-3
       echo "buf_ac: BO did not settle on RB (cpy = $cp, lev = $lv)"
       quit 1
     end
-    * the held state is a DC solution that Newton reaches only with a 1 GOhm shunt on every node
-    * (about 1 % of the stage-1 output resistance; none at all during the transients)
+
+    * a 1 GOhm shunt on every node, AC runs only, helps Newton to the held state
     option rshunt=1e9
+
     * run 1: voltage injection
     alter @vinj[acmag] = 1
     alter @iinj[acmag] = 0
-    alter @vexc[acmag] = 0
+    alter @iexc[acmag] = 0
     ac dec 10 10 2e9
     let tv = -v(outa) / v(bo)
     set pv = $curplot
@@ -356,11 +330,11 @@ foreach cp 1 0
     set pmv = $&pm
     set g0v = $&g0
     set fuv = $&fu
-    * run 3: closed-loop response from the read capacitor's bottom plate
+    * run 3: closed-loop response, C0 to BO
     alter @iinj[acmag] = 0
-    alter @vexc[acmag] = 1
+    alter @iexc[acmag] = 1
     ac dec 10 1e4 2e9
-    let hm = mag(v(bo))
+    let hm = mag(v(bo) / v(xdac.c0))
     let nh = length(frequency)
     let fh = real(frequency)
     let href = hm[0]

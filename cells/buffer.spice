@@ -14,8 +14,11 @@ XPN  NB   IB   VDD  VDD  sg13_lv_pmos w=30u   l=0.5u ng=4 as=5.1p  ad=5.1p  ps=3
 XNR  NB   NB   VSS  VSS  sg13_lv_nmos w=24u   l=2u   ng=4 as=4.08p ad=4.08p ps=30u   pd=30u
 
 * ---- main input pair -------------------------------------------------------------------------
+* Tail at L = 0.75 um. At 0.5 um its current fell with the input level (VSD 0.1 V at 0.45 V,
+* ss_cold), which left +0.51 LSB of copy error there; at 1 um its gate charge kicked IB and the
+* copy at ss_cold took 0.41 LSB to settle.
+XPT  TAIL IB   VDD  VDD  sg13_lv_pmos w=101.25u l=0.75u ng=9 as=17p ad=17p ps=105u pd=105u
 * Bulks on the common source, so the gate-to-well charge follows the input.
-XPT  TAIL IB   VDD  VDD  sg13_lv_pmos w=67.5u l=0.5u ng=9 as=11.5p ad=11.5p ps=69.1u pd=69.1u
 XM1  DX1  INP  TAIL TAIL sg13_lv_pmos w=24u   l=0.5u ng=4 as=6.12p ad=6.12p ps=38u   pd=38u
 XM2  DX2  FB   TAIL TAIL sg13_lv_pmos w=24u   l=0.5u ng=4 as=6.12p ad=6.12p ps=38u   pd=38u
 * Input cascodes with the gate on FB, which equals INP in use: the input device's drain then

@@ -65,4 +65,8 @@ XSB  IBUF FAST_Q NBF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XMC0 ICMP NG   VSS  VSS  sg13_lv_nmos w=1u l=2u    ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC1 NCF  NG   VSS  VSS  sg13_lv_nmos w=9u l=2u    ng=9 as=1.7p  ad=1.7p  ps=12.4u pd=12.4u
 XSC  ICMP FAST_Q NCF VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* Starting guesses only: with two self-biased loops here, Newton otherwise met NaN in some
+* operating points of the DAC benches (copy_offset at 0.45 V, ss_cold).
+.nodeset v(NG)=0.28 v(NX)=0.78 v(ND)=0.5 v(NV)=0.26 v(NP)=0.79 v(NSUM)=0.29
 .ends bias

@@ -170,8 +170,11 @@ foreach cp 1 0
     let tstop = 10 * tckv
     let tmax = tstop / 1800
     tran $&tmax $&tstop 0 $&tmax
+    * a failed let keeps its old value, so tend starts where the check fails
+    let tend = 0
+    let tend = time[length(time) - 1]
     let nend = length(time) - 1
-    if time[nend] < tstop * 0.999
+    if tend < tstop * 0.999
       echo "buf_ac: transient stopped early (cpy = $cp, lev = $lv)"
       quit 1
     end

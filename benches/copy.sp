@@ -66,6 +66,11 @@ XDAC vdd 0 vrefp vrefn rb bo bo ibuf
 .control
 set num_threads=1
 let tmax = tckv / 300
+* A failed meas or let keeps its old value, so these start where the checks below fail.
+let va2 = 1
+let ka2 = 0
+let vb2 = 1
+let kb2 = 0
 tran $&tmax $&tev 0 $&tmax
 
 * copy A, F = C1
@@ -83,8 +88,9 @@ meas tran vb2 find v(xdac.c2) at=$&t2b
 meas tran kb2 find v(xdac.c3) at=$&t2b
 
 * The run must reach its end and each copy its level within 20 mV, or the figure means nothing.
-let nend = length(time) - 1
-if time[nend] < tev * 0.999
+let tend = 0
+let tend = time[length(time) - 1]
+if tend < tev * 0.999
   echo "copy: transient stopped early"
   quit 1
 end

@@ -67,6 +67,10 @@ foreach lv 0.15 0.25 0.35 0.45
   reset
   * settled values only: a coarser step than the settling benches
   let tmax = tckv / 100
+  * A failed let keeps its old value, so these start where the checks below fail.
+  let tend = 0
+  let vk = 0
+  let vf = 0
   tran $&tmax $&tev 0 $&tmax
   let nend = length(time) - 1
   let tend = time[nend]

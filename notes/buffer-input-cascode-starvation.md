@@ -24,3 +24,6 @@ copy load: crossover 16.8 to 17.6 MHz, 75.6 deg: the up copy's linear tail is wh
 the 27 MHz of the plan. The input pair at 36 um instead of 24 um: up copy 0.23 LSB but down copy
 3.0 LSB (less VSD on the input device while slewing) and RB's capacitance 1.7 to 2.0 fF at ss_cold:
 not kept.
+
+**Closed.** The flat bias (5.0 uA at ss_cold instead of 2.7 uA) and the boosters at 3 uA: `copy` at
+ss_cold 0.08 to 0.13 LSB (schematic).

@@ -22,3 +22,7 @@ on the PMOS side (longer top devices raised the gain to 80-98 dB in the reduced 
 **Second round.** With the input cascodes (gates on FB) and the IB mirrors at L = 0.5 um, `buf_ac`
 at ff_hot: 71.2 dB fast (copy load, 0.15 V), 78.0 dB low-power; at tt 80.7 / 83.5 dB. Still open,
 3.8 dB short; the output sink's headroom at OUT = 0.15 V and 85 C was not changed in this round.
+
+**Closed.** With the flat bias, the mirror cascodes at 32 um (lower VSG, so the top devices get more
+drain voltage), the NB reference at four units and the tail at 0.75 um: `buf_ac` at ff_hot, fast
+mode, 78.5 dB (see the report figures of the buffer change; schematic).

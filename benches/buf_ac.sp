@@ -45,9 +45,10 @@ XDFQ vdd 0 fql fq fqb swdrv
 XBIAS vdd 0 fq ibuf icmp bias
 
 * ---- logic lines, 1 ns edges -----------------------------------------------------------------
+* Every switch is open at t = 0, so the bootstraps charge before the sample phase closes them.
 * The top-plate reset opens half a clock before the rest of the sample phase.
-VSMP smpl 0 dc 0 pwl(0 {vdd} {ts} {vdd} {ts + e} 0)
-VRST rstl 0 dc 0 pwl(0 {vdd} {ts - tck / 2} {vdd} {ts - tck / 2 + e} 0)
+VSMP smpl 0 dc 0 pwl(0 0 2n 0 {2n + e} {vdd} {ts} {vdd} {ts + e} 0)
+VRST rstl 0 dc 0 pwl(0 0 2n 0 {2n + e} {vdd} {ts - tck / 2} {vdd} {ts - tck / 2 + e} 0)
 VUSE usel 0 dc 0 pwl(0 0 {ts} 0 {ts + e} {vdd})
 VCPY cpyl 0 dc 0 pwl(0 0 {ts} 0 {ts + e} {vdd * cpy})
 VSHR shrl 0 dc 0 pwl(0 0 {ts} 0 {ts + e} {vdd * (1 - cpy)})
@@ -166,7 +167,8 @@ foreach cp 1 0
     alterparam cpy = $cp
     alterparam lev = $lv
     reset
-    option rshunt=1e30
+    * 1 TOhm on every node gives the open DAC nodes a DC path for the operating point at t = 0
+    option rshunt=1e12
     let tstop = 10 * tckv
     let tmax = tstop / 1800
     tran $&tmax $&tstop 0 $&tmax

@@ -36,7 +36,8 @@ XBIAS vdd 0 fq ibuf icmp bias
 XLC  icmp icmp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- logic lines, 1 ns edges -----------------------------------------------------------------
-VSMP smpl 0 pwl(0 {vdd} {ts} {vdd} {ts + e} 0)
+* Every switch is open at t = 0, so the bootstraps charge before the sample phase closes them.
+VSMP smpl 0 pwl(0 0 2n 0 {2n + e} {vdd} {ts} {vdd} {ts + e} 0)
 VCPA cpal 0 pwl(0 0 {ts} 0 {ts + e} {vdd} {tb} {vdd} {tb + e} 0)
 VCPB cpbl 0 pwl(0 0 {tb} 0 {tb + e} {vdd} {te} {vdd} {te + e} 0)
 VLO  lo   0 0
@@ -65,6 +66,8 @@ XDAC vdd 0 vrefp vrefn rb bo bo ibuf
 
 .control
 set num_threads=1
+* 1 TOhm on every node gives the open DAC nodes a DC path for the operating point at t = 0
+option rshunt=1e12
 let tmax = tckv / 300
 * A failed meas or let keeps its old value, so these start where the checks below fail.
 let va2 = 1
@@ -87,7 +90,7 @@ meas tran vb1 find v(xdac.c2) at=$&t1b
 meas tran vb2 find v(xdac.c2) at=$&t2b
 meas tran kb2 find v(xdac.c3) at=$&t2b
 
-* The run must reach its end and each copy its level within 20 mV, or the figure means nothing.
+* The run must reach its end, INIT its levels and each copy its level, within 20 mV.
 let tend = 0
 let tend = time[length(time) - 1]
 if tend < tev * 0.999
@@ -96,6 +99,14 @@ if tend < tev * 0.999
 end
 if abs(va2 - ka2) > 20e-3
   echo "copy: copy A did not reach its level"
+  quit 1
+end
+if abs(ka2 - 0.45) > 20e-3
+  echo "copy: C0 is not at VREFP after INIT"
+  quit 1
+end
+if abs(kb2 - 0.15) > 20e-3
+  echo "copy: C3 is not at VREFN after INIT"
   quit 1
 end
 if abs(vb2 - kb2) > 20e-3

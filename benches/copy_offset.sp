@@ -36,7 +36,8 @@ XBIAS vdd 0 fq ibuf icmp bias
 XLC  icmp icmp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- logic lines and switch drivers ----------------------------------------------------------
-VSMP smpl 0 pwl(0 {vdd} {ts} {vdd} {ts + e} 0)
+* Every switch is open at t = 0, so the bootstraps charge before the sample phase closes them.
+VSMP smpl 0 pwl(0 0 2n 0 {2n + e} {vdd} {ts} {vdd} {ts + e} 0)
 VCP  cpl  0 pwl(0 0 {ts} 0 {ts + e} {vdd})
 VLO  lo   0 0
 VHI  hi   0 {vdd}
@@ -59,6 +60,8 @@ XDAC vdd 0 vrefp vrefn rb bo bo ibuf
 
 .control
 set num_threads=1
+* 1 TOhm on every node gives the open DAC nodes a DC path for the operating point at t = 0
+option rshunt=1e12
 set emax = -1e9
 set emin = 1e9
 set nlev = 0

@@ -69,8 +69,11 @@ XPC4 X    DL   A4   VDD  sg13_lv_pmos w=32u l=0.5u ng=4 as=5.44p ad=5.44p ps=40u
 XP6  OUT  X    VDD  VDD  sg13_lv_pmos w=96u  l=0.3u ng=8  as=32.6p ad=32.6p ps=193u pd=193u
 * L = 2 um in weak inversion for drain headroom at OUT = 0.15 V
 XNO  OUT  NB   VSS  VSS  sg13_lv_nmos w=180u l=2u   ng=18 as=61.2p ad=61.2p ps=361u pd=361u
-* Rz about four times 1/gm2 in fast mode: the zero sits near p2 in the left half-plane.
-XRZ  OUT  CZ   VSS  rppd w=2e-6 l=16e-6 b=0
+* Rz (16 squares, about 4 kOhm) is near 1/gm2 of low-power mode, so the zero there moves far
+* out instead of sitting in the right half-plane: low-power phase margin at ff_hot 50.5 deg with
+* 8 squares, 55.0 deg with 16. In fast mode it is a left half-plane zero near p2; at 24 squares
+* it fell below the crossover and the copy at ff_hot took 2.2 LSB to settle.
+XRZ  OUT  CZ   VSS  rppd w=2e-6 l=32e-6 b=0
 XCC  CZ   X    cap_cmim w=31.6e-6 l=31.6e-6
 
 * ---- auto-zero -------------------------------------------------------------------------------

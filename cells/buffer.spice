@@ -14,11 +14,8 @@ XPN  NB   IB   VDD  VDD  sg13_lv_pmos w=30u   l=0.5u ng=4 as=5.1p  ad=5.1p  ps=3
 XNR  NB   NB   VSS  VSS  sg13_lv_nmos w=24u   l=2u   ng=4 as=4.08p ad=4.08p ps=30u   pd=30u
 
 * ---- main input pair -------------------------------------------------------------------------
-* Tail at L = 0.75 um. At 0.5 um its current fell with the input level (VSD 0.1 V at 0.45 V,
-* ss_cold), which left +0.51 LSB of copy error there; at 1 um its gate charge kicked IB and the
-* copy at ss_cold took 0.41 LSB to settle.
-XPT  TAIL IB   VDD  VDD  sg13_lv_pmos w=101.25u l=0.75u ng=9 as=17p ad=17p ps=105u pd=105u
 * Bulks on the common source, so the gate-to-well charge follows the input.
+XPT  TAIL IB   VDD  VDD  sg13_lv_pmos w=67.5u l=0.5u ng=9 as=11.5p ad=11.5p ps=69.1u pd=69.1u
 XM1  DX1  INP  TAIL TAIL sg13_lv_pmos w=24u   l=0.5u ng=4 as=6.12p ad=6.12p ps=38u   pd=38u
 XM2  DX2  FB   TAIL TAIL sg13_lv_pmos w=24u   l=0.5u ng=4 as=6.12p ad=6.12p ps=38u   pd=38u
 * Input cascodes with the gate on FB, which equals INP in use: the input device's drain then
@@ -69,11 +66,8 @@ XPC4 X    DL   A4   VDD  sg13_lv_pmos w=32u l=0.5u ng=4 as=5.44p ad=5.44p ps=40u
 XP6  OUT  X    VDD  VDD  sg13_lv_pmos w=96u  l=0.3u ng=8  as=32.6p ad=32.6p ps=193u pd=193u
 * L = 2 um in weak inversion for drain headroom at OUT = 0.15 V
 XNO  OUT  NB   VSS  VSS  sg13_lv_nmos w=180u l=2u   ng=18 as=61.2p ad=61.2p ps=361u pd=361u
-* Rz (16 squares, about 4 kOhm) is near 1/gm2 of low-power mode, so the zero there moves far
-* out instead of sitting in the right half-plane: low-power phase margin at ff_hot 50.5 deg with
-* 8 squares, 55.0 deg with 16. In fast mode it is a left half-plane zero near p2; at 24 squares
-* it fell below the crossover and the copy at ff_hot took 2.2 LSB to settle.
-XRZ  OUT  CZ   VSS  rppd w=2e-6 l=32e-6 b=0
+* Rz about four times 1/gm2 in fast mode: the zero sits near p2 in the left half-plane.
+XRZ  OUT  CZ   VSS  rppd w=2e-6 l=16e-6 b=0
 XCC  CZ   X    cap_cmim w=31.6e-6 l=31.6e-6
 
 * ---- auto-zero -------------------------------------------------------------------------------

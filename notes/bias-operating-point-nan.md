@@ -9,4 +9,4 @@ bench's checks were mended, the same failure printed an empty level line and a s
 Newton's zero start some iterations reach voltages where the models return NaN.
 
 **Fix.** `.nodeset` starting guesses for the bias nodes inside the bias cell: the level then ran
-(+0.07 LSB). The benches now reset each figure before its transient, so a failed run fails.
+(+0.07 LSB, with the 0.75 um tail that was later taken back). The benches now reset each figure before its transient, so a failed run fails.

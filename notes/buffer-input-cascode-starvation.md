@@ -26,4 +26,4 @@ the 27 MHz of the plan. The input pair at 36 um instead of 24 um: up copy 0.23 L
 not kept.
 
 **Closed.** The flat bias (5.0 uA at ss_cold instead of 2.7 uA) and the boosters at 3 uA: `copy` at
-ss_cold 0.08 to 0.13 LSB (schematic).
+ss_cold 0.13 LSB (schematic).

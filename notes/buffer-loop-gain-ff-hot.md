@@ -24,5 +24,5 @@ at ff_hot: 71.2 dB fast (copy load, 0.15 V), 78.0 dB low-power; at tt 80.7 / 83.
 3.8 dB short; the output sink's headroom at OUT = 0.15 V and 85 C was not changed in this round.
 
 **Closed.** With the flat bias, the mirror cascodes at 32 um (lower VSG, so the top devices get more
-drain voltage), the NB reference at four units and the tail at 0.75 um: `buf_ac` at ff_hot, fast
+drain voltage) and the NB reference at four units: `buf_ac` at ff_hot, fast
 mode, 78.5 dB (see the report figures of the buffer change; schematic).

@@ -8,7 +8,10 @@ with the 0.5 um tail.
 about half of it in low-power mode, where gm2 is ten times lower, so there the zero sits in the
 right half-plane. The larger tail adds capacitance at the pair's common source.
 
-**Fix.** 16 squares: 55.0 deg (12 squares gave 52.8 deg). 24 squares put the fast-mode zero below
-the crossover and `copy` at ff_hot took 2.2 LSB; 16 squares gives 0.42 LSB there. The margin is
-thin in both rows; a resistor that tracks 1/gm2 (a triode device biased from the stage-2
-current) would remove the trade.
+**Tried.** 12 squares: 52.8 deg. 16 squares: 55.0 deg, but `copy` took 3.0 LSB at ss_cold,
+1.2 LSB at tt and 0.42 LSB at ff_hot (a slow doublet from the zero near the crossover in fast
+mode); 24 squares: 2.2 LSB at ff_hot.
+
+**Fix.** The 0.75 um tail was taken back (55.8 deg with 8 squares), which leaves the copy error
+of the tail-level note open. A nulling resistor that tracks 1/gm2 (a triode device biased from
+the stage-2 current) would remove the trade.

@@ -8,4 +8,11 @@ ss_cold rose from 2.7 to 5 uA.
 and its current falls with the level. The change reaches both folding nodes, and the mirror does
 not cancel all of it.
 
-**Fix.** Tail at L = 0.75 um, same W/L: +0.07 LSB at 0.45 V. At 1 um the error was +0.05 LSB but the larger gate kicked IB and `copy` at ss_cold rose from 0.13 to 0.41 LSB; at 0.75 um it is 0.08 LSB.
+**Tried.** Tail at L = 0.75 um, same W/L: +0.07 LSB at 0.45 V, and `copy` at ss_cold 0.08 LSB
+(1 um: +0.05 LSB, but its gate charge kicked IB and `copy` at ss_cold took 0.41 LSB). The
+0.75 um tail cost the low-power phase margin at ff_hot (55.8 to 50.5 deg), and the larger
+nulling resistor that restored it broke the copy (see the low-power phase margin note).
+
+**Open.** The tail stays at 0.5 um, and the nominal error at 0.45 V, ss_cold, stays about
++0.5 LSB. A tail with more output resistance and no more capacitance (a cascoded tail needs
+headroom that 1.08 V leaves only at the low end of the range) is the next candidate.

@@ -133,7 +133,8 @@ def copy_table(header_text, netlist, folder, fast, name="model_copy"):
     deck += header_text
     deck += ".param fast=%d\n.include %s\n%s\n" % (fast, os.path.abspath(netlist),
                                                   cell_includes(netlist))
-    deck += bench_body("copy_offset.sp")
+    # the deck's own default mode would override the one set here
+    deck += re.sub(r"^\.param\s+fast\s*=.*$", "", bench_body("copy_offset.sp"), flags=re.M)
     return copy_errors(run_ngspice(deck, folder, name))
 
 

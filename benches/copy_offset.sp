@@ -36,8 +36,10 @@ XBIAS vdd 0 fq ibuf icmp bias
 XLC  icmp icmp vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * ---- logic lines and switch drivers ----------------------------------------------------------
-* Every switch is open at t = 0, so the bootstraps charge before the sample phase closes them.
-VSMP smpl 0 pwl(0 0 2n 0 {2n + e} {vdd} {ts} {vdd} {ts + e} 0)
+* The sample phase's switches are closed from t = 0. With every switch open there, the operating
+* point failed for 11 of 30 mismatch samples at ss_cold (floating DAC and bootstrap nodes). The
+* figure is F - K, which a sample level a few LSB off does not move.
+VSMP smpl 0 pwl(0 {vdd} {ts} {vdd} {ts + e} 0)
 VCP  cpl  0 pwl(0 0 {ts} 0 {ts + e} {vdd})
 VLO  lo   0 0
 VHI  hi   0 {vdd}

@@ -14,3 +14,11 @@ Newton fails for some mismatch draws despite the bias's starting guesses and 1 T
 
 **Next.** A tail with more output resistance that keeps the low-power phase margin (see the tail
 note), and a start from a supply ramp or from .ic values rather than a bare operating point.
+
+**Second attempt.** The sample phase's switches closed from t = 0 instead of open: the operating
+point then solved for the sample that had failed first, but 8 of 30 samples still failed, every
+one at the 0.45 V level (`signoff sim signoff/aalmic.toml copy_offset --corner ss_cold --samples
+30`, schematic). On the 22 that ran: err_max |mean| + 3 sigma 3.25 LSB (mean +0.89, sigma 0.79),
+err_min 0.67 LSB (mean -0.06, sigma 0.20); at 0.35 V the error already reaches +0.87 LSB in the
+sample that fails at 0.45 V. The failures go with the tail's headroom at 0.45 V and ss_cold, the
+same cause as the error: the rows stay in signoff/pending.

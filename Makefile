@@ -5,13 +5,20 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/aalmic.toml
 PYTHON  ?= python3
 
-.PHONY: all rtl test adc_tt bench signoff clean
+.PHONY: all rtl test adc_tt bench signoff layout clean
 
 all: rtl
 
 # Icarus model of the sequencer for d_cosim, and its synthesised netlist
 rtl:
 	$(MAKE) -C rtl all
+
+# the drawn DAC core: build/gds/dac_core.gds from the Magic script (cells in build/layout)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout build/gds
+	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/magic.log 2>&1
+	test -s build/gds/dac_core.gds
 
 # the project's own tests: measurement code (pytest) and the sequencer's logic benches (Icarus)
 test: rtl

@@ -15,95 +15,56 @@
 + IN0 IN0B IN1 IN1B IN2 IN2B IN3 IN3B
 + S01 S01B S02 S02B S03 S03B S12 S12B S13 S13B S23 S23B AZ AZB
 
-* ---- capacitors: 2 pF cap_cmim (36.5 um square at 1.5 fF/um2); top plate on the DAC node,
-* bottom plate (the one with the larger parasitic to substrate) on VSS. 2 pF keeps the DAC's kT/C
-* at 45 uV rms, inside its 50 uV line.
-XC0 C0 VSS cap_cmim w=36.5e-6 l=36.5e-6
-XC1 C1 VSS cap_cmim w=36.5e-6 l=36.5e-6
-XC2 C2 VSS cap_cmim w=36.5e-6 l=36.5e-6
-XC3 C3 VSS cap_cmim w=36.5e-6 l=36.5e-6
+* ---- capacitors ------------------------------------------------------------------------------
+* Each 2 pF capacitor is four cap_cmim units of 18.25 um in a common-centroid array with a dummy
+* ring; top plate on the DAC node, bottom plate on VSS.
+XC0A C0 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC0B C0 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC0C C0 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC0D C0 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC1A C1 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC1B C1 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC1C C1 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC1D C1 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC2A C2 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC2B C2 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC2C C2 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC2D C2 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC3A C3 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC3B C3 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC3C C3 VSS cap_cmim w=18.25e-6 l=18.25e-6
+XC3D C3 VSS cap_cmim w=18.25e-6 l=18.25e-6
 
-* ---- read switches: minimum, clustered at the buffer input. w = 0.3 um: about 5 kOhm at
-* 0.47 V, ss_cold, which with about 100 fF on RB is a pole near 300 MHz, ten times the loop's
-* unity-gain frequency; its drain adds about 0.3 fF to RB, so the four stay within RB's 1.5 fF
-* to fixed nodes (review finding R1). Dummy 0.2 um: the read's constant part measured -27 uV at
-* tt, fast, with the minimum 0.15 um.
-XRD0 VDD VSS VREFN BO C0 RB RD0 RD0B bsw w=0.3u
-XDRD0 C0 RD0B C0 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XRD1 VDD VSS VREFN BO C1 RB RD1 RD1B bsw w=0.3u
-XDRD1 C1 RD1B C1 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XRD2 VDD VSS VREFN BO C2 RB RD2 RD2B bsw w=0.3u
-XDRD2 C2 RD2B C2 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
-XRD3 VDD VSS VREFN BO C3 RB RD3 RD3B bsw w=0.3u
-XDRD3 C3 RD3B C3 VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u
+* ---- read switches ---------------------------------------------------------------------------
+XRD0 VDD VSS VREFN BO C0 RB RD0 RD0B bsw w=0.15u
+XRD1 VDD VSS VREFN BO C1 RB RD1 RD1B bsw w=0.15u
+XRD2 VDD VSS VREFN BO C2 RB RD2 RD2B bsw w=0.15u
+XRD3 VDD VSS VREFN BO C3 RB RD3 RD3B bsw w=0.15u
 
-* ---- write switches: w = 2 um, about 1 kOhm at 0.47 V, ss_cold (2 ns with 2 pF, inside the
-* copy's settling; 4 um met the plan's 500 Ohm but left 1.7 mV of channel charge on the
-* capacitor at tt). Dummy 0.95 um on the capacitor (1 um left +11 to +45 uV over the corners).
-XWR0 VDD VSS VREFN BO BO C0 WR0 WR0B bsw w=2u
-XDWR0 C0 WR0B C0 VSS sg13_lv_nmos w=0.95u l=0.13u ng=1 as=0.323p ad=0.323p ps=2.58u pd=2.58u
-XWR1 VDD VSS VREFN BO BO C1 WR1 WR1B bsw w=2u
-XDWR1 C1 WR1B C1 VSS sg13_lv_nmos w=0.95u l=0.13u ng=1 as=0.323p ad=0.323p ps=2.58u pd=2.58u
-XWR2 VDD VSS VREFN BO BO C2 WR2 WR2B bsw w=2u
-XDWR2 C2 WR2B C2 VSS sg13_lv_nmos w=0.95u l=0.13u ng=1 as=0.323p ad=0.323p ps=2.58u pd=2.58u
-XWR3 VDD VSS VREFN BO BO C3 WR3 WR3B bsw w=2u
-XDWR3 C3 WR3B C3 VSS sg13_lv_nmos w=0.95u l=0.13u ng=1 as=0.323p ad=0.323p ps=2.58u pd=2.58u
+* ---- write switches --------------------------------------------------------------------------
+XWR0 VDD VSS VREFN BO BO C0 WR0 WR0B bsw w=1u
+XWR1 VDD VSS VREFN BO BO C1 WR1 WR1B bsw w=1u
+XWR2 VDD VSS VREFN BO BO C2 WR2 WR2B bsw w=1u
+XWR3 VDD VSS VREFN BO BO C3 WR3 WR3B bsw w=1u
 
-* ---- INIT switches: 2 pF to 11 bits in two clocks (125 ns) needs R < 7 kOhm; w = 1 um gives
-* about 2 kOhm at ss_cold. The bootstrap draws from the reference (VR = the reference).
-XIN0 VDD VSS VREFN VREFP VREFP C0 IN0 IN0B bsw w=1u
-XDIN0 C0 IN0B C0 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XIN1 VDD VSS VREFN VREFN VREFN C1 IN1 IN1B bsw w=1u
-XDIN1 C1 IN1B C1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XIN2 VDD VSS VREFN VREFP VREFP C2 IN2 IN2B bsw w=1u
-XDIN2 C2 IN2B C2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XIN3 VDD VSS VREFN VREFN VREFN C3 IN3 IN3B bsw w=1u
-XDIN3 C3 IN3B C3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.170p ad=0.170p ps=1.68u pd=1.68u
+* ---- INIT switches ---------------------------------------------------------------------------
+XIN0 VDD VSS VREFN VREFP VREFP C0 IN0 IN0B bsw w=0.8u
+XIN1 VDD VSS VREFN VREFN VREFN C1 IN1 IN1B bsw w=0.8u
+XIN2 VDD VSS VREFN VREFP VREFP C2 IN2 IN2B bsw w=0.8u
+XIN3 VDD VSS VREFN VREFN VREFN C3 IN3 IN3B bsw w=0.8u
 
-* ---- pairwise share switches: two 2 pF capacitors in series (1 pF) within the share clock;
-* w = 1 um (about 2 kOhm, tau = 2 ns). Six of them, so no floating bus lies between the
-* capacitors (review finding R2); each switch's junctions belong to the two capacitors it joins.
-* A dummy of 0.35 um on each side: with 0.5 um, half the switch's width, the share left +93 to
-* +115 uV in fast mode at every corner (model_dnl's parameters): the bootstrapped gate swings
-* less charge onto the capacitors than half a plain device takes back.
-XS01 VDD VSS VREFN BO C0 C1 S01 S01B bsw w=1u
-XDS01A C0 S01B C0 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XDS01B C1 S01B C1 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XS02 VDD VSS VREFN BO C0 C2 S02 S02B bsw w=1u
-XDS02A C0 S02B C0 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XDS02B C2 S02B C2 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XS03 VDD VSS VREFN BO C0 C3 S03 S03B bsw w=1u
-XDS03A C0 S03B C0 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XDS03B C3 S03B C3 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XS12 VDD VSS VREFN BO C1 C2 S12 S12B bsw w=1u
-XDS12A C1 S12B C1 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XDS12B C2 S12B C2 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XS13 VDD VSS VREFN BO C1 C3 S13 S13B bsw w=1u
-XDS13A C1 S13B C1 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XDS13B C3 S13B C3 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XS23 VDD VSS VREFN BO C2 C3 S23 S23B bsw w=1u
-XDS23A C2 S23B C2 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
-XDS23B C3 S23B C3 VSS sg13_lv_nmos w=0.35u l=0.13u ng=1 as=0.119p ad=0.119p ps=1.38u pd=1.38u
+* ---- pairwise share switches -----------------------------------------------------------------
+XS01 VDD VSS VREFN BO C0 C1 S01 S01B bsw w=0.3u
+XS02 VDD VSS VREFN BO C0 C2 S02 S02B bsw w=0.3u
+XS03 VDD VSS VREFN BO C0 C3 S03 S03B bsw w=0.3u
+XS12 VDD VSS VREFN BO C1 C2 S12 S12B bsw w=0.3u
+XS13 VDD VSS VREFN BO C1 C3 S13 S13B bsw w=0.3u
+XS23 VDD VSS VREFN BO C2 C3 S23 S23B bsw w=0.3u
 
-* ---- buffer: RB on the non-inverting input, FB on the inverting one; its output leaves on BOUT,
-* which the level above ties to BO (the bus that feeds the write switches, the FB switch, the
-* shield and the comparator), so that a bench can open the loop at the output, ahead of every
-* feedback path. The auto-zero level VAZ is VREFN.
+* ---- buffer ----------------------------------------------------------------------------------
+* RB on the non-inverting input, FB on the inverting one; the output leaves on BOUT, which the
+* level above ties to BO, so that a bench can open the loop ahead of every feedback path.
 XBUF VDD VSS IB RB FB BOUT AZ AZB VREFN buffer
-* FB closes on BO except during auto-zero (EN = AZB)
+* FB closes on BO except during auto-zero
 XFB VDD VSS VREFN BO BO FB AZB AZ bsw w=1u
-
-* ---- estimated wire loads until the core is drawn --------------------------------------------
-* RB: 50 um of Metal2 between the read switches and the buffer gate, with a BO-driven shield on
-* both sides and Metal1/Metal3 planes tied to BO: 25 fF from RB to the shield (BO), 0.5 fF to
-* fixed nodes where the shield opens at the switches.
-CRBS RB BO 25f
-CRBF RB VSS 0.5f
-* the shield itself and BO's routing to the four write switches and the comparator: 60 fF
-CBO BO VSS 60f
-* each capacitor node's routing to its seven switches: 8 fF
-CW0 C0 VSS 8f
-CW1 C1 VSS 8f
-CW2 C2 VSS 8f
-CW3 C3 VSS 8f
 .ends dac_core

@@ -50,24 +50,34 @@ proc port_label {name layer x y} {
 }
 
 # Place a generated device with its origin at (x, y) and return its pins as a dict of
-# name -> {x y}; multi-finger drains and sources keep the generator's names (D0, S1, ...).
+# name -> {x y}. Equal devices share one generated cell.
+array set generated {}
 proc device {kind inst x y args} {
-    global out_dir
-    box 0 0 0 0
-    magic::gencell sg13g2::$kind $inst {*}$args
-    set child [instance list celldef $inst]
-    cellname filepath $child $out_dir
-    writeall force $child
-    select cell $inst
-    delete
+    global out_dir generated
+    set key [list $kind {*}$args]
+    if {![info exists generated($key)]} {
+        box 0 0 0 0
+        magic::gencell sg13g2::$kind $inst {*}$args
+        set child [instance list celldef $inst]
+        cellname filepath $child $out_dir
+        writeall force $child
+        select cell $inst
+        delete
+        set f [open $out_dir/$child.mag]; set text [read $f]; close $f
+        set scale [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
+        set labels {}
+        foreach {all lx ly name} [regexp -all -inline {rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)} $text] {
+            lappend labels $name [expr {$lx * $scale}] [expr {$ly * $scale}]
+        }
+        set generated($key) [list $child $labels]
+    }
+    lassign $generated($key) child labels
     getcell $child child 0 0 parent $x $y
     identify $inst
     select clear
-    set f [open $out_dir/$child.mag]; set text [read $f]; close $f
-    set scale [expr {[regexp {magscale 1 2} $text] ? 0.005 : 0.01}]
     set pins {}
-    foreach {all lx ly name} [regexp -all -inline {rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)} $text] {
-        dict set pins $name [list [expr {$x + $lx * $scale}] [expr {$y + $ly * $scale}]]
+    foreach {name lx ly} $labels {
+        dict set pins $name [list [expr {$x + $lx}] [expr {$y + $ly}]]
     }
     return $pins
 }
@@ -126,7 +136,7 @@ proc riser {x ys {top ""}} {
 set mos_common {l 0.13 nf 1 guard 0 viagate 0}
 
 proc draw_bsw {name w} {
-    global mos_common boot_side
+    global mos_common boot_side out_dir
     load $name
     set width 20.0
     set height 33.0
@@ -250,6 +260,192 @@ proc draw_bsw {name w} {
             track $y [set tap${ch}($net)]
         }
     }
-    save $name
+    save $out_dir/$name
     return [list $width $height]
+}
+
+# ---- capacitor array -------------------------------------------------------------------------------
+# 6 x 6 units: the inner 4 x 4 in common centroid (each capacitor once in every row and column),
+# a ring of dummies with both plates on VSS. Bottom plates are joined into one VSS mesh. Each top
+# plate drops through an island in the gap below it to its node's metal3 line, which runs under
+# the bottom plates (a VSS shield) between VSS lines.
+set centroid {
+    {C0 C1 C2 C3}
+    {C2 C3 C0 C1}
+    {C1 C0 C3 C2}
+    {C3 C2 C1 C0}
+}
+array set node_offset {C0 -4.5 C1 -1.5 C2 1.5 C3 4.5}
+set shield_offsets {-6.0 -3.0 0.0 3.0 6.0}
+array set trunk_x {C0 141.0 C1 142.5 C2 144.0 C3 145.5 VSS 147.0}
+
+proc draw_array {} {
+    global unit_side unit_pitch centroid node_offset shield_offsets trunk_x
+    set half [expr {$unit_side / 2 + 0.6}]
+    set gap_mid [expr {$unit_pitch / 2}]
+    for {set i 0} {$i < 6} {incr i} {
+        for {set j 0} {$j < 6} {incr j} {
+            set xc [expr {11.5 + $unit_pitch * $i}]
+            set yc [expr {11.5 + $unit_pitch * $j}]
+            device cap_cmim cu_${i}_$j $xc $yc w $unit_side l $unit_side
+
+            # top plate tab down into the gap
+            set xt [expr {$xc - 5.0}]
+            set yi [expr {$yc - $gap_mid}]
+            rect metal6 [expr {$xt - 0.82}] [expr {$yi - 0.82}] [expr {$xt + 0.82}] [expr {$yc - $half + 1.2}]
+            rect via5 [expr {$xt - 0.31}] [expr {$yi - 0.31}] [expr {$xt + 0.31}] [expr {$yi + 0.31}]
+            if {$i == 0 || $i == 5 || $j == 0 || $j == 5} {
+                rect metal5 [expr {$xt - 0.5}] [expr {$yi - 0.5}] [expr {$xt + 0.5}] [expr {$yc - $half}]
+            } else {
+                set node [lindex $centroid [expr {$j - 1}] [expr {$i - 1}]]
+                rect metal5 [expr {$xt - 0.5}] [expr {$yi - 0.5}] [expr {$xt + 0.5}] [expr {$yi + 0.5}]
+                via 4 $xt $yi
+                set yl [expr {$yc + $node_offset($node)}]
+                vwire metal4 $xt $yi $yl
+                via 3 $xt $yl
+            }
+
+            # bottom plate mesh
+            if {$i < 5} {
+                rect metal5 [expr {$xc + $half}] [expr {$yc - 2}] [expr {$xc + $unit_pitch - $half}] [expr {$yc + 2}]
+            }
+            if {$j < 5} {
+                rect metal5 [expr {$xc + 3}] [expr {$yc + $half}] [expr {$xc + 7}] [expr {$yc + $unit_pitch - $half}]
+            }
+        }
+    }
+
+    # node lines and VSS lines under the inner rows, trunks at the right
+    set x0 [expr {11.5 + $unit_pitch - 6.0}]
+    set ys(VSS) {}
+    for {set j 1} {$j <= 4} {incr j} {
+        set yc [expr {11.5 + $unit_pitch * $j}]
+        foreach node {C0 C1 C2 C3} {
+            set y [expr {$yc + $node_offset($node)}]
+            hwire metal3 $x0 $trunk_x($node) $y
+            lappend ys($node) $y
+        }
+        foreach off $shield_offsets {
+            set y [expr {$yc + $off}]
+            hwire metal3 $x0 $trunk_x(VSS) $y
+            lappend ys(VSS) $y
+        }
+        # plate mesh to the VSS trunk
+        rect metal5 [expr {11.5 + $unit_pitch * 5}] [expr {$yc - 0.5}] [expr {$trunk_x(VSS) + 0.5}] [expr {$yc + 0.5}]
+        via 4 $trunk_x(VSS) $yc
+    }
+    return [array get ys]
+}
+
+# ---- switch rows and the bus channel -----------------------------------------------------------------
+set row_x0    150.0
+set cell_w    20.0
+set cell_h    33.0
+set row1_y    31.1
+set channel {RB BO VREFN VREFP C0 C1 C2 C3 FB VDD VSS}
+set channel_y0 [expr {$row1_y + $cell_h + 0.5}]
+proc channel_y {net} {
+    global channel channel_y0
+    return [expr {$channel_y0 + 0.8 * [lsearch $channel $net]}]
+}
+set row2_y [expr {[channel_y VSS] + 1.0}]
+
+# switch: kind, lines (EN, ENB), nets of A B VR
+set row1 {
+    S01 sh {S01 S01B} {C0 C1 BO}
+    S02 sh {S02 S02B} {C0 C2 BO}
+    S03 sh {S03 S03B} {C0 C3 BO}
+    S12 sh {S12 S12B} {C1 C2 BO}
+    S13 sh {S13 S13B} {C1 C3 BO}
+    S23 sh {S23 S23B} {C2 C3 BO}
+    RD0 rd {RD0 RD0B} {C0 RB BO}
+    RD1 rd {RD1 RD1B} {C1 RB BO}
+    RD2 rd {RD2 RD2B} {C2 RB BO}
+    RD3 rd {RD3 RD3B} {C3 RB BO}
+}
+set row2 {
+    IN0 in {IN0 IN0B} {VREFP C0 VREFP}
+    IN1 in {IN1 IN1B} {VREFN C1 VREFN}
+    IN2 in {IN2 IN2B} {VREFP C2 VREFP}
+    IN3 in {IN3 IN3B} {VREFN C3 VREFN}
+    WR0 wr {WR0 WR0B} {BO C0 BO}
+    WR1 wr {WR1 WR1B} {BO C1 BO}
+    WR2 wr {WR2 WR2B} {BO C2 BO}
+    WR3 wr {WR3 WR3B} {BO C3 BO}
+    FB  fb {AZB AZ}   {BO FB BO}
+}
+array set port_x {EN 0.3 ENB 0.9 A 16.6 B 17.2 VR 17.8 VL 18.4 VDD 19.0 VSS 19.6}
+
+# one row of switches; row 2 is turned by 180 degrees so that its ports face the channel
+proc draw_row {row y turned} {
+    global row_x0 cell_w cell_h port_x
+    set k 0
+    set taps {}
+    foreach {name kind lines nets} $row {
+        set x0 [expr {$row_x0 + $cell_w * $k}]
+        if {$turned} {
+            getcell bsw_$kind 180 child 0 0 parent [expr {$x0 + $cell_w}] [expr {$y + $cell_h}]
+        } else {
+            getcell bsw_$kind child 0 0 parent $x0 $y
+        }
+        identify x[string tolower $name]
+        select clear
+        lassign $nets a b vr
+        foreach {port net} [list A $a B $b VR $vr VL VREFN VDD VDD VSS VSS] {
+            set ty [channel_y $net]
+            if {$turned} {
+                set x [expr {$x0 + $cell_w - $port_x($port)}]
+                vwire metal4 $x $ty [expr {$y + 0.15}]
+            } else {
+                set x [expr {$x0 + $port_x($port)}]
+                vwire metal4 $x [expr {$y + $cell_h - 0.15}] $ty
+            }
+            via 3 $x $ty
+            lappend taps $net $x
+        }
+        # switch lines leave at the outer edge, labelled on a stub of their own
+        foreach port {EN ENB} line $lines {
+            if {$turned} {
+                set x [expr {$x0 + $cell_w - $port_x($port)}]
+                vwire metal4 $x [expr {$y + $cell_h - 0.15}] [expr {$y + $cell_h + 0.6}]
+                port_label $line metal4 $x [expr {$y + $cell_h + 0.6}]
+            } else {
+                set x [expr {$x0 + $port_x($port)}]
+                vwire metal4 $x [expr {$y + 0.15}] [expr {$y - 0.6}]
+                port_label $line metal4 $x [expr {$y - 0.6}]
+            }
+        }
+        incr k
+    }
+    return $taps
+}
+
+# ---- top level ---------------------------------------------------------------------------------------
+proc draw_top {} {
+    global switch_w row1 row2 row1_y row2_y trunk_x channel out_dir
+    foreach kind {rd wr in sh fb} {
+        draw_bsw bsw_$kind $switch_w($kind)
+    }
+    load dac_core
+    array set lines [draw_array]
+    foreach {net x} [concat [draw_row $row1 $row1_y 0] [draw_row $row2 $row2_y 1]] {
+        lappend taps($net) $x
+    }
+
+    # trunks from the array into the channel
+    foreach net {C0 C1 C2 C3 VSS} {
+        set ty [channel_y $net]
+        lappend taps($net) $trunk_x($net)
+        set ys [lsort -real [concat $lines($net) $ty]]
+        vwire metal4 $trunk_x($net) [lindex $ys 0] [lindex $ys end]
+        foreach y $ys {via 3 $trunk_x($net) $y}
+    }
+    foreach net $channel {
+        if {[info exists taps($net)]} {track [channel_y $net] $taps($net)}
+    }
+    foreach net {VDD VSS VREFP VREFN RB BO} {
+        set xs [lsort -real $taps($net)]
+        port_label $net metal3 [lindex $xs end] [channel_y $net]
+    }
+    save $out_dir/dac_core
 }

@@ -4,6 +4,7 @@
 SIGNOFF ?= signoff
 CONFIG  := signoff/aalmic.toml
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: all rtl test adc_tt bench signoff layout clean
 
@@ -16,9 +17,10 @@ rtl:
 # the drawn DAC core: build/gds/dac_core.gds from the Magic script (cells in build/layout)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout:
+	rm -rf build/gds/dac_core.gds build/layout
 	mkdir -p build/layout build/gds
 	LAYOUT_DIR=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > build/layout/magic.log 2>&1
-	test -s build/gds/dac_core.gds
+	$(PYTHON_EXE) layout/extblock.py build/gds/dac_core.gds
 
 # the project's own tests: measurement code (pytest) and the sequencer's logic benches (Icarus)
 test: rtl

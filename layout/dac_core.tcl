@@ -11,8 +11,9 @@ set unit_side   18.25   ;# capacitor unit, four a 2 pF capacitor
 set unit_pitch  23.0
 set boot_side   8.0     ;# bootstrap capacitor of bsw
 
-set out_dir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+set out_dir [file normalize [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]]
 file mkdir $out_dir
+addpath $out_dir
 
 # ---- drawing helpers -----------------------------------------------------------------------------
 proc rect {layer x1 y1 x2 y2} {
@@ -50,7 +51,7 @@ proc port_label {name layer x y} {
 }
 
 # Place a generated device with its origin at (x, y) and return its pins as a dict of
-# name -> {x y}. Equal devices share one generated cell.
+# name -> {x y}; ::last_bbox keeps its box about the origin. Equal devices share one cell.
 array set generated {}
 proc device {kind inst x y args} {
     global out_dir generated
@@ -69,9 +70,20 @@ proc device {kind inst x y args} {
         foreach {all lx ly name} [regexp -all -inline {rlabel \S+ (-?\d+) (-?\d+) -?\d+ -?\d+ \d+ (\S+)} $text] {
             lappend labels $name [expr {$lx * $scale}] [expr {$ly * $scale}]
         }
-        set generated($key) [list $child $labels]
+        # drawn extent, checkpaint aside
+        set body [regsub {<< checkpaint >>\n(rect [^\n]*\n)*} $text ""]
+        set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
+        foreach {all x1 y1 x2 y2} [regexp -all -inline {rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $body] {
+            set bx1 [expr {min($bx1, $x1)}]; set by1 [expr {min($by1, $y1)}]
+            set bx2 [expr {max($bx2, $x2)}]; set by2 [expr {max($by2, $y2)}]
+        }
+        set bbox [list [expr {$bx1 * $scale}] [expr {$by1 * $scale}] [expr {$bx2 * $scale}] [expr {$by2 * $scale}]]
+        set generated($key) [list $child $labels $bbox]
     }
-    lassign $generated($key) child labels
+    lassign $generated($key) child labels bbox
+    set ::last_bbox $bbox
+    # x given as {left X}: the device's left edge at X
+    if {[llength $x] == 2} {set x [expr {[lindex $x 1] - [lindex $bbox 0]}]}
     getcell $child child 0 0 parent $x $y
     identify $inst
     select clear
@@ -432,6 +444,20 @@ proc draw_top {} {
         lappend taps($net) $x
     }
 
+    # buffer, joined to the channel (RB, FB, VREFN, VDD, VSS, BO) and to the FB switch's lines
+    draw_buffer
+    array set inner {INP RB FB FB VAZ VREFN VDD VDD VSS VSS BO BO}
+    foreach {net x} [finish_buffer] {
+        if {[info exists inner($net)]} {lappend taps($inner($net)) $x}
+    }
+    set xfb [expr {$::row_x0 + $::cell_w * 9}]
+    foreach line {AZB AZ} port {EN ENB} y {117.8 117.0} {
+        set x [expr {$xfb - $::port_x($port)}]
+        vwire metal4 $x [expr {$row2_y + $::cell_h}] $y
+        via 3 $x $y
+        hwire metal3 $x [riser_x $line] $y
+    }
+
     # trunks from the array into the channel
     foreach net {C0 C1 C2 C3 VSS} {
         set ty [channel_y $net]
@@ -448,4 +474,269 @@ proc draw_top {} {
         port_label $net metal3 [lindex $xs end] [channel_y $net]
     }
     save $out_dir/dac_core
+}
+
+# ---- buffer -----------------------------------------------------------------------------------------
+# Rows of devices between metal3 channels: drains and sources drop to the channel below a row,
+# gates rise to the channel above it. Nets that meet in several channels are joined by metal4
+# risers at the left of the block, except the booster nodes GX and GD, whose risers sit beside
+# their devices to keep those nodes small.
+
+# a row of MOS devices from x0; items: inst kind finger_w l fingers {D G S}, or "gap" width
+proc mos_row {x0 y items below above} {
+    global chan taps
+    set x $x0
+    foreach item $items {
+        if {[lindex $item 0] eq "gap"} {
+            set x [expr {$x + [lindex $item 1]}]
+            continue
+        }
+        lassign $item inst kind wf l nf nets
+        set params [list w $wf l $l nf $nf guard 0 viagate 0]
+        if {$nf > 1} {lappend params conn_gates 1}
+        set pins [device $kind $inst [list left $x] $y {*}$params]
+        lassign $::last_bbox bx1 by1 bx2 by2
+        set ::dev_right($inst) [expr {$x + $bx2 - $bx1}]
+        lassign $nets dnet gnet snet
+        if {$nf == 1} {
+            set sd [list [dict get $pins D] $dnet -1 [dict get $pins S] $snet 1]
+        } else {
+            lassign [dict get $pins D0] fx fy
+            set pitch [expr {[lindex [dict get $pins S1] 0] - $fx}]
+            set sd {}
+            for {set k 0} {$k <= $nf} {incr k} {
+                lappend sd [list [expr {$fx + $k * $pitch}] $fy] [expr {$k % 2 ? $snet : $dnet}] 0
+            }
+        }
+        foreach {pin net side} $sd {
+            if {$side != 0} {
+                drop_sd $pin [dict get $chan($below) $net] $side
+            } else {
+                drop $pin [dict get $chan($below) $net]
+            }
+            lappend taps($below,$net) [lindex $pin 0]
+        }
+        if {$nf == 1} {gate_pad [dict get $pins G] $y}
+        set g [gate_via [dict get $pins G]]
+        drop $g [dict get $chan($above) $gnet]
+        lappend taps($above,$gnet) [lindex $g 0]
+        set x [expr {$x + $bx2 - $bx1 + 0.8}]
+    }
+    return $x
+}
+
+# well (or substrate) tap strip across x1..x2 at y, joined to a track of net in channel
+proc row_tap {kind x1 x2 y net channel} {
+    global chan taps
+    if {$kind eq "n"} {tap nsc nsd $x1 $x2 $y} else {tap psc psd $x1 $x2 $y}
+    set xv [expr {$x1 + 0.25}]
+    via 1 $xv $y
+    drop [list $xv $y] [dict get $chan($channel) $net]
+    lappend taps($channel,$net) $xv
+}
+
+# channel: nets from the bottom at 0.8 um pitch
+proc make_channel {name y0 nets} {
+    global chan
+    set chan($name) {}
+    set k 0
+    foreach net $nets {
+        dict set chan($name) $net [expr {$y0 + 0.8 * $k}]
+        incr k
+    }
+    return [expr {$y0 + 0.8 * ($k - 1)}]
+}
+
+set buffer_x0 368.0
+set buffer_y0 53.0
+set riser_order {BO INP FB AZ AZB VAZ VSS VDD IB NB FX FD X DL OUT CAZ TAIL TAILA DH DX1 DX2}
+proc riser_x {net} {
+    return [expr {$::buffer_x0 - 13.5 + 0.6 * [lsearch $::riser_order $net]}]
+}
+
+proc draw_buffer {} {
+    global chan taps buffer_x0 buffer_y0
+    array unset chan
+    array unset taps
+    set x0 $buffer_x0
+
+    # channels and rows, bottom up
+    set top [make_channel c0 $buffer_y0 {VSS FX FD OUT NB X DL GX GD CAZ FB VAZ}]
+    set yn [expr {$top + 6.9}]
+    set top [make_channel c1 [expr {$yn + 6.3}] {NB GX GD FX FD AZ AZB}]
+    set top [make_channel c1u [expr {$top + 0.8}] {IB VDD NB TAIL TAILA GX GD A3 DH A4 X OUT VSS}]
+    set yp1 [expr {$top + 8.0}]
+    set top [make_channel c2 [expr {$yp1 + 9.0}] {IB DH DL X VDD}]
+    set top [make_channel c2u [expr {$top + 0.8}] {DX1 DX2 TAIL FX FD TAILA VSS}]
+    set yp2 [expr {$top + 7.0}]
+    set top [make_channel c3 [expr {$yp2 + 8.0}] {INP FB VAZ CAZ VSS TAIL DX1 DX2 TAILA FX FD}]
+
+    # NMOS row: sinks, output sink, reference, cascodes with their boosters, auto-zero switches
+    set nrow {
+        {xns1 sg13_lv_nmos 6  2    9  {FX NB VSS}}
+        {xns2 sg13_lv_nmos 6  2    9  {FD NB VSS}}
+        {xno  sg13_lv_nmos 10 2    18 {OUT NB VSS}}
+        {xnr  sg13_lv_nmos 6  2    1  {NB NB VSS}}
+        {xnc1 sg13_lv_nmos 4  0.5  1  {X GX FX}}
+        {xb1  sg13_lv_nmos 2  1    1  {GX FX VSS}}
+        {gap 1.2}
+        {xnc2 sg13_lv_nmos 4  0.5  1  {DL GD FD}}
+        {xb2  sg13_lv_nmos 2  1    1  {GD FD VSS}}
+        {gap 1.2}
+        {xsaz sg13_lv_nmos 1  0.13 1  {OUT AZ CAZ}}
+        {xdaz sg13_lv_nmos 0.5 0.13 1 {CAZ AZB CAZ}}
+        {xsfb sg13_lv_nmos 1  0.13 1  {FB AZ VAZ}}
+    }
+    set xe [mos_row $x0 $yn $nrow c0 c1]
+    row_tap p [expr {$x0 - 0.6}] $xe [expr {$yn - 6.2}] VSS c0
+
+    # PMOS row on VDD: references, tails, booster loads, cascode mirror, output driver
+    set prow {
+        {xpr  sg13_lv_pmos 7.5  0.5 1 {IB IB VDD}}
+        {xpn  sg13_lv_pmos 7.5  0.5 1 {NB IB VDD}}
+        {xpt  sg13_lv_pmos 7.5  0.5 9 {TAIL IB VDD}}
+        {xpa  sg13_lv_pmos 6.75 0.5 5 {TAILA IB VDD}}
+        {xp3  sg13_lv_pmos 14   1   2 {A3 DH VDD}}
+        {xpc3 sg13_lv_pmos 8    0.5 2 {DH DL A3}}
+        {xp4  sg13_lv_pmos 14   1   2 {A4 DH VDD}}
+        {xpc4 sg13_lv_pmos 8    0.5 2 {X DL A4}}
+        {xp6  sg13_lv_pmos 12   0.3 8 {OUT X VDD}}
+    }
+    set xe [mos_row $x0 $yp1 $prow c1u c2]
+    # booster loads above their boosters
+    set xe [mos_row [expr {$::dev_right(xnc1) - 2.0}] $yp1 {
+        {xpb1 sg13_lv_pmos 1.5 0.5 1 {GX IB VDD}}
+        {gap 1.8}
+        {xpb2 sg13_lv_pmos 1.5 0.5 1 {GD IB VDD}}
+    } c1u c2]
+    rect nwell [expr {$x0 - 1.0}] [expr {$yp1 - 8.0}] [expr {$xe + 0.2}] [expr {$yp1 + 9.0}]
+    row_tap n [expr {$x0 - 0.6}] $xe [expr {$yp1 + 8.2}] VDD c2
+
+    # PMOS row in wells of their own: input pair (ABBA), input cascodes, nulling pair, clamps
+    set groups {
+        TAIL  {{xm1a sg13_lv_pmos 6 0.5 2 {DX1 INP TAIL}} {xm2a sg13_lv_pmos 6 0.5 2 {DX2 FB TAIL}}
+               {xm2b sg13_lv_pmos 6 0.5 2 {DX2 FB TAIL}} {xm1b sg13_lv_pmos 6 0.5 2 {DX1 INP TAIL}}}
+        DX1   {{xmc1 sg13_lv_pmos 12 0.3 16 {FX FB DX1}}}
+        DX2   {{xmc2 sg13_lv_pmos 12 0.3 16 {FD FB DX2}}}
+        TAILA {{xa1 sg13_lv_pmos 6 0.5 3 {FX VAZ TAILA}} {xa2 sg13_lv_pmos 6 0.5 3 {FD CAZ TAILA}}}
+        FX    {{xcl1 sg13_lv_pmos 5 0.5 1 {VSS VSS FX}}}
+        FD    {{xcl2 sg13_lv_pmos 5 0.5 1 {VSS VSS FD}}}
+    }
+    set x $x0
+    foreach {well items} $groups {
+        set xe [mos_row $x $yp2 $items c2u c3]
+        rect nwell [expr {$x - 1.0}] [expr {$yp2 - 7.0}] [expr {$xe + 0.2}] [expr {$yp2 + 8.0}]
+        row_tap n [expr {$x - 0.6}] $xe [expr {$yp2 + 7.2}] $well c3
+        set x [expr {$xe + 2.5}]
+    }
+
+    # resistors beside the upper PMOS rows, capacitors at the right
+    set xr [expr {$buffer_x0 + 114.0}]
+    set r [device rppd xr3 $xr $yp1 w 0.5 l 19 bar 0]
+    drop [dict get $r R1] [dict get $chan(c2) DL]
+    drop [dict get $r R2] [dict get $chan(c1u) DH]
+    lappend taps(c2,DL) [lindex [dict get $r R1] 0]
+    lappend taps(c1u,DH) [lindex [dict get $r R2] 0]
+    resistor_ring $xr $yp1 0.5
+    set r [device rppd xrz [expr {$xr + 8.0}] $yp1 w 2 l 16 bar 0]
+    set ycz [expr {[dict get $chan(c2) IB] - 0.8}]
+    drop [dict get $r R1] $ycz
+    drop [dict get $r R2] [dict get $chan(c1u) OUT]
+    lappend taps(c1u,OUT) [lindex [dict get $r R2] 0]
+    resistor_ring [expr {$xr + 8.0}] $yp1 2.0
+    set cz [list [lindex [dict get $r R1] 0]]
+
+    # C_az: top plate on CAZ, bottom plate on VSS
+    set side 25.8
+    set xc [expr {$buffer_x0 + 149.0}]
+    set yc [expr {$buffer_y0 + 30.0}]
+    device cap_cmim xcaz $xc $yc w $side l $side
+    set xt [top_plate_drop $xc $yc $side [dict get $chan(c0) CAZ]]
+    lappend taps(c0,CAZ) $xt
+    bottom_plate_drop [expr {$xt + 3.0}] $yc $side [dict get $chan(c0) VSS]
+    lappend taps(c0,VSS) [expr {$xt + 3.0}]
+
+    # C_c in two units: top plate on CZ, bottom plate on X
+    set side 22.35
+    foreach inst {xcca xccb} xc [list [expr {$buffer_x0 + 142.0}] [expr {$buffer_x0 + 168.0}]] {
+        set yc [expr {[dict get $chan(c2) IB] + 15.0}]
+        device cap_cmim $inst $xc $yc w $side l $side
+        set xt [top_plate_drop $xc $yc $side $ycz]
+        lappend cz $xt
+        bottom_plate_drop [expr {$xt + 3.0}] $yc $side [dict get $chan(c2) X]
+        lappend taps(c2,X) [expr {$xt + 3.0}]
+    }
+    track $ycz $cz
+    return [list $yn $yp1 $yp2]
+}
+
+# top plate tab down to an island below the bottom plate, then metal4 to a track at y
+proc top_plate_drop {xc yc side y} {
+    set xt [expr {$xc - $side / 2 + 3.0}]
+    set ybot [expr {$yc - $side / 2 - 0.6}]
+    set yi [expr {$ybot - 1.5}]
+    rect metal6 [expr {$xt - 0.82}] [expr {$yi - 0.82}] [expr {$xt + 0.82}] [expr {$ybot + 1.2}]
+    rect via5 [expr {$xt - 0.31}] [expr {$yi - 0.31}] [expr {$xt + 0.31}] [expr {$yi + 0.31}]
+    rect metal5 [expr {$xt - 0.5}] [expr {$yi - 0.5}] [expr {$xt + 0.5}] [expr {$yi + 0.5}]
+    via 4 $xt $yi
+    vwire metal4 $xt $yi $y
+    via 3 $xt $y
+    return $xt
+}
+
+# bottom plate tab down, then metal4 to a track at y
+proc bottom_plate_drop {x yc side y} {
+    set ybot [expr {$yc - $side / 2 - 0.6}]
+    rect metal5 [expr {$x - 0.5}] [expr {$ybot - 2.5}] [expr {$x + 0.5}] $ybot
+    via 4 $x [expr {$ybot - 2.2}]
+    vwire metal4 $x [expr {$ybot - 2.2}] $y
+    via 3 $x $y
+}
+
+# resistor guard ring, from its left side at the body's middle, to VSS in channel c1u
+proc resistor_ring {x y w} {
+    global chan taps
+    set xv [expr {$x - $w / 2 - 0.56}]
+    via 1 $xv $y
+    drop [list $xv $y] [dict get $chan(c1u) VSS]
+    lappend taps(c1u,VSS) $xv
+}
+
+# risers at the left of the buffer; joins to the top-level channel returned as {net x ...}
+proc finish_buffer {} {
+    global chan taps
+    set k 0
+    foreach net $::riser_order {
+        set rx($net) [riser_x $net]
+    }
+    set rx(GX) [expr {$::dev_right(xb1) + 0.6}]
+    set rx(GD) [expr {$::dev_right(xb2) + 0.6}]
+    # joins outside the buffer: net -> {top-level net, y}
+    array set outside [list INP [channel_y RB] FB [channel_y FB] VAZ [channel_y VREFN] \
+        VDD [channel_y VDD] VSS [channel_y VSS] BO [channel_y BO] AZ 117.0 AZB 117.8]
+    set joins {}
+    foreach net [array names rx] {
+        set ys {}
+        foreach key [array names taps *,$net] {
+            lassign [split $key ,] ch
+            lappend ys [dict get $chan($ch) $net]
+            lappend taps($key) $rx($net)
+        }
+        if {[info exists outside($net)]} {
+            lappend ys $outside($net)
+            lappend joins $net $rx($net)
+        }
+        if {$net eq "BO"} {lappend ys [dict get $chan(c3) FB]}
+        if {[llength $ys] < 2} continue
+        set ys [lsort -real $ys]
+        vwire metal4 $rx($net) [lindex $ys 0] [lindex $ys end]
+        foreach y $ys {via 3 $rx($net) $y}
+        if {$net eq "IB"} {port_label IB metal4 $rx($net) [lindex $ys end]}
+        if {$net eq "OUT"} {port_label BOUT metal4 $rx($net) [lindex $ys end]}
+    }
+    foreach key [array names taps] {
+        lassign [split $key ,] ch net
+        track [dict get $chan($ch) $net] $taps($key)
+    }
+    return $joins
 }

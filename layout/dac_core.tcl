@@ -609,7 +609,7 @@ proc draw_buffer {} {
         {gap 1.8}
         {xpb2 sg13_lv_pmos 1.5 0.5 1 {GD IB VDD}}
     } c1u c2]
-    rect nwell [expr {$x0 - 1.0}] [expr {$yp1 - 8.0}] [expr {$xe + 0.2}] [expr {$yp1 + 9.0}]
+    rect nwell [expr {$x0 - 1.0}] [expr {$yp1 - 8.0}] [expr {$xe + 0.6}] [expr {$yp1 + 9.0}]
     row_tap n [expr {$x0 - 0.6}] $xe [expr {$yp1 + 8.2}] VDD c2
 
     # PMOS row in wells of their own: input pair (ABBA), input cascodes, nulling pair, clamps
@@ -625,7 +625,7 @@ proc draw_buffer {} {
     set x $x0
     foreach {well items} $groups {
         set xe [mos_row $x $yp2 $items c2u c3]
-        rect nwell [expr {$x - 1.0}] [expr {$yp2 - 7.0}] [expr {$xe + 0.2}] [expr {$yp2 + 8.0}]
+        rect nwell [expr {$x - 1.0}] [expr {$yp2 - 7.0}] [expr {$xe + 0.6}] [expr {$yp2 + 8.0}]
         row_tap n [expr {$x - 0.6}] $xe [expr {$yp2 + 7.2}] $well c3
         set x [expr {$xe + 2.5}]
     }
@@ -726,10 +726,11 @@ proc finish_buffer {} {
             lappend ys $outside($net)
             lappend joins $net $rx($net)
         }
-        if {$net eq "BO"} {lappend ys [dict get $chan(c3) FB]}
-        if {[llength $ys] < 2} continue
+        if {[llength $ys] < 1} continue
         set ys [lsort -real $ys]
-        vwire metal4 $rx($net) [lindex $ys 0] [lindex $ys end]
+        # the BO riser is a shield beside the input's riser, as long as it
+        set top [expr {$net eq "BO" ? [dict get $chan(c3) FB] : [lindex $ys end]}]
+        vwire metal4 $rx($net) [lindex $ys 0] $top
         foreach y $ys {via 3 $rx($net) $y}
         if {$net eq "IB"} {port_label IB metal4 $rx($net) [lindex $ys end]}
         if {$net eq "OUT"} {port_label BOUT metal4 $rx($net) [lindex $ys end]}

@@ -147,24 +147,24 @@ proc riser {x ys {top ""}} {
 # ---- bootstrapped switch ---------------------------------------------------------------------------
 set mos_common {l 0.13 nf 1 guard 0 viagate 0}
 
-proc draw_bsw {name w} {
+proc draw_bsw {name w {coupling 0} {coupled B}} {
     global mos_common boot_side out_dir
     load $name
     set width 20.0
-    set height 33.0
+    set height 33.6
 
-    # tracks: below the NMOS row (drains and sources), above it (NMOS gates, then PMOS drains
-    # and sources), above the PMOS row (PMOS gates and the bootstrap capacitor)
-    set tb {VSS 0.8 A 1.4 B 2.0 VR 2.6 VL 3.2 NC 3.8 N 4.4 Y 5.0 G 5.6}
-    set yn 7.6
-    set tm {G 9.6 ENB 10.2 VDD 10.8 EN 11.4 VDDP 12.2 P 12.8 GP 13.4 Y 14.0}
-    set yp 15.6
-    set tt {G 17.6 Y 18.2 EN 18.8}
-    set ycap 22.6
+    # tracks: below the NMOS row (drains and sources, the ports' side), above it (NMOS gates,
+    # then PMOS drains and sources), above the PMOS row (PMOS gates); VSSB shields B from VR
+    set tb {A 0.8 VSS 1.4 B 2.0 VSSB 2.6 VR 3.2 VL 3.8 NC 4.4 N 5.0 Y 5.6 G 6.2}
+    set yn 8.2
+    set tm {G 10.2 ENB 10.8 VDD 11.4 EN 12.0 VDDP 12.8 P 13.4 GP 14.0 Y 14.6}
+    set yp 16.2
+    set tt {G 18.2 Y 18.8 EN 19.4}
+    set ycap 23.2
 
     # risers and ports (x)
     array set rx {EN 0.3 ENB 0.9 G 1.5 N 2.1 Y 2.7 P 3.3
-                  A 16.6 B 17.2 VR 17.8 VL 18.4 VDD 19.0 VSS 19.6}
+                  A 16.6 VSS 17.2 B 17.8 VR 18.4 VL 19.0 VDD 19.6}
 
     # NMOS row
     set n(MN1) [device sg13_lv_nmos mn1 1.2 $yn w 0.5 {*}$mos_common]
@@ -179,7 +179,7 @@ proc draw_bsw {name w} {
     via 1 15.765 [expr {$yn - 1.4}]
     drop [list 15.765 [expr {$yn - 1.4}]] [dict get $tb VSS]
 
-    # NMOS drains (left) and sources (right): D, S nets
+    # NMOS drains (left) and sources (right): D, S, G nets
     set conn {MN1 {N VL ENB} MN4 {N VR G} MN5 {Y N EN} MN6 {Y N G} MN3 {G NC VDD} MN2 {NC VSS ENB} MS {B A G}}
     foreach {dev nets} $conn {
         lassign $nets dnet snet gnet
@@ -193,6 +193,7 @@ proc draw_bsw {name w} {
         lappend taptm($gnet) [lindex $g 0]
     }
     lappend taptb(VSS) 15.765
+    lappend taptb(VSSB) 14.5
 
     # PMOS row: MP1 and MP2 in the well on P, MP3 in its own well on VDD
     set p(MP1) [device sg13_lv_pmos mp1 1.2 $yp w 0.5 {*}$mos_common]
@@ -223,7 +224,7 @@ proc draw_bsw {name w} {
     }
 
     # bootstrap capacitor: bottom plate N on metal5, top plate P on TopMetal1
-    set c [device cap_cmim cb [expr {2.0 + $boot_side / 2}] [expr {$ycap + $boot_side / 2}] w $boot_side l $boot_side]
+    device cap_cmim cb [expr {2.0 + $boot_side / 2}] [expr {$ycap + $boot_side / 2}] w $boot_side l $boot_side
     set ybot [expr {$ycap - 0.6}]
     rect metal5 1.8 [expr {$ybot - 1.0}] 2.4 $ybot
     via 4 $rx(N) [expr {$ybot - 0.8}]
@@ -233,7 +234,8 @@ proc draw_bsw {name w} {
     rect metal6 [expr {$rx(P) - 0.82}] [expr {$yi - 0.82}] [expr {$rx(P) + 0.82}] [expr {$ycap + 1.0}]
     via 4 $rx(P) $yi
 
-    # risers: net -> x, then the tracks each one joins
+    # risers: net -> x, then the tracks each one joins; ports leave at the bottom edge, the
+    # switch lines at the top edge
     set risers {
         EN  {0.3  {tm EN tt EN}}
         ENB {0.9  {tm ENB}}
@@ -242,11 +244,11 @@ proc draw_bsw {name w} {
         Y   {2.7  {tb Y tm Y tt Y}}
         P   {3.3  {tm P}}
         A   {16.6 {tb A}}
-        B   {17.2 {tb B}}
-        VR  {17.8 {tb VR}}
-        VL  {18.4 {tb VL}}
-        VDD {19.0 {tm VDD tm VDDP}}
-        VSS {19.6 {tb VSS}}
+        VSS {17.2 {tb VSS tb VSSB}}
+        B   {17.8 {tb B}}
+        VR  {18.4 {tb VR}}
+        VL  {19.0 {tb VL}}
+        VDD {19.6 {tm VDD tm VDDP}}
     }
     foreach {net spec} $risers {
         lassign $spec x joins
@@ -258,15 +260,35 @@ proc draw_bsw {name w} {
         set ys [lsort -real $ys]
         set lo [lindex $ys 0]
         set hi [lindex $ys end]
-        if {$net in {EN ENB}} {set lo 0.15}
+        if {$net in {EN ENB}} {set hi [expr {$height - 0.15}]}
         if {$net eq "N"} {set hi [expr {$ybot - 0.8}]}
         if {$net eq "P"} {set hi $yi}
-        if {$net in {A B VR VL VDD VSS}} {set hi [expr {$height - 0.15}]}
+        if {$net in {A B VR VL VDD VSS}} {set lo 0.15}
         vwire metal4 $x $lo $hi
         foreach y $ys {via 3 $x $y}
-        if {$net in {EN ENB}} {port_label $net metal4 $x 0.15}
-        if {$net in {A B VR VL VDD VSS}} {port_label $net metal4 $x [expr {$height - 0.15}]}
+        if {$net in {EN ENB}} {port_label $net metal4 $x [expr {$height - 0.15}]}
+        if {$net in {A B VR VL VDD VSS}} {port_label $net metal4 $x 0.15}
     }
+
+    # coupling from ENB to the switched capacitor's node (A or B): a metal4 plate on ENB over a
+    # metal3 plate on the node, sized to the wanted capacitance
+    if {$coupling > 0} {
+        set side [coupling_side $coupling]
+        set xn 18.1
+        set yc 28.0
+        lappend taptb($coupled) $xn
+        vwire metal2 $xn [dict get $tb $coupled] $yc 0.2
+        via 2 $xn [dict get $tb $coupled]
+        via 2 $xn $yc
+        set x1 [expr {$xn - 0.15 - $side - 0.6}]
+        rect metal3 $x1 [expr {$yc - $side / 2 - 0.3}] [expr {$xn + 0.15}] [expr {$yc + $side / 2 + 0.3}]
+        set xp [expr {$x1 + 0.3}]
+        rect metal4 $xp [expr {$yc - $side / 2}] [expr {$xp + $side}] [expr {$yc + $side / 2}]
+        set ye [expr {$height - 0.9}]
+        hwire metal4 0.9 [expr {$xp + 0.15}] $ye
+        vwire metal4 [expr {$xp + 0.15}] $ye [expr {$yc + $side / 2 - 0.15}]
+    }
+
     foreach ch {tb tm tt} {
         foreach {net y} [set $ch] {
             track $y [set tap${ch}($net)]
@@ -274,6 +296,14 @@ proc draw_bsw {name w} {
     }
     save $out_dir/$name
     return [list $width $height]
+}
+
+# metal4-over-metal3 plate side (um) for a coupling capacitance (fF): C = 0.068 s^2 + 0.07 s,
+# fitted on the extracted plates
+proc coupling_side {c} {
+    # the lines themselves add about 0.01 fF
+    set c [expr {$c - 0.01}]
+    return [expr {(-0.07 + sqrt(0.0049 + 0.272 * $c)) / 0.136}]
 }
 
 # ---- capacitor array -------------------------------------------------------------------------------
@@ -289,7 +319,7 @@ set centroid {
 }
 array set node_offset {C0 -4.5 C1 -1.5 C2 1.5 C3 4.5}
 set shield_offsets {-6.0 -3.0 0.0 3.0 6.0}
-array set trunk_x {C0 141.0 C1 142.5 C2 144.0 C3 145.5 VSS 147.0}
+array set trunk_x {C0 141.0 VSSA 142.0 C1 143.0 VSSB 144.0 C2 145.0 VSSC 146.0 C3 147.0 VSS 148.0}
 
 proc draw_array {} {
     global unit_side unit_pitch centroid node_offset shield_offsets trunk_x
@@ -327,6 +357,30 @@ proc draw_array {} {
         }
     }
 
+    # TopMetal1 VSS shields in the gaps between top plates, tied down to the plate mesh
+    set w 1.64
+    for {set i 0} {$i < 5} {incr i} {
+        set xs [expr {11.5 + $unit_pitch * $i + $gap_mid}]
+        rect metal6 [expr {$xs - $w / 2}] 0.0 [expr {$xs + $w / 2}] [expr {6 * $unit_pitch}]
+        for {set j 0} {$j < 6} {incr j} {
+            set y [expr {11.5 + $unit_pitch * $j}]
+            rect via5 [expr {$xs - 0.31}] [expr {$y - 0.31}] [expr {$xs + 0.31}] [expr {$y + 0.31}]
+        }
+    }
+    for {set j 0} {$j < 5} {incr j} {
+        set yg [expr {11.5 + $unit_pitch * $j + $gap_mid}]
+        for {set i 0} {$i < 6} {incr i} {
+            set xc [expr {11.5 + $unit_pitch * $i}]
+            # left of the tab of the unit above, then right of it
+            set xt [expr {$xc - 5.0}]
+            set x1 [expr {$i == 0 ? 0.0 : $xc - $gap_mid}]
+            set x2 [expr {$i == 5 ? 6 * $unit_pitch : $xc + $gap_mid}]
+            rect metal6 $x1 [expr {$yg - $w / 2}] [expr {$xt - 0.82 - 1.64}] [expr {$yg + $w / 2}]
+            rect metal6 [expr {$xt + 0.82 + 1.64}] [expr {$yg - $w / 2}] $x2 [expr {$yg + $w / 2}]
+            rect via5 [expr {$xc + 5 - 0.31}] [expr {$yg - 0.31}] [expr {$xc + 5 + 0.31}] [expr {$yg + 0.31}]
+        }
+    }
+
     # node lines and VSS lines under the inner rows, trunks at the right
     set x0 [expr {11.5 + $unit_pitch - 6.0}]
     set ys(VSS) {}
@@ -334,7 +388,7 @@ proc draw_array {} {
         set yc [expr {11.5 + $unit_pitch * $j}]
         foreach node {C0 C1 C2 C3} {
             set y [expr {$yc + $node_offset($node)}]
-            hwire metal3 $x0 $trunk_x($node) $y
+            hwire metal3 $x0 $trunk_x(C3) $y
             lappend ys($node) $y
         }
         foreach off $shield_offsets {
@@ -352,15 +406,15 @@ proc draw_array {} {
 # ---- switch rows and the bus channel -----------------------------------------------------------------
 set row_x0    150.0
 set cell_w    20.0
-set cell_h    33.0
+set cell_h    33.6
 set row1_y    31.1
-set channel {RB BO VREFN VREFP C0 C1 C2 C3 FB VDD VSS}
-set channel_y0 [expr {$row1_y + $cell_h + 0.5}]
+set channel {BO2 RB BO VSS1 C0 VSS2 C1 VSS3 C2 VSS4 C3 VSS VREFN VREFP FB VDD}
+set channel_y0 [expr {$row1_y + $cell_h + 1.2}]
 proc channel_y {net} {
     global channel channel_y0
     return [expr {$channel_y0 + 0.8 * [lsearch $channel $net]}]
 }
-set row2_y [expr {[channel_y VSS] + 1.0}]
+set row2_y [expr {[channel_y VDD] + 1.0}]
 
 # switch: kind, lines (EN, ENB), nets of A B VR
 set row1 {
@@ -386,9 +440,9 @@ set row2 {
     WR3 wr {WR3 WR3B} {BO C3 BO}
     FB  fb {AZB AZ}   {BO FB BO}
 }
-array set port_x {EN 0.3 ENB 0.9 A 16.6 B 17.2 VR 17.8 VL 18.4 VDD 19.0 VSS 19.6}
+array set port_x {EN 0.3 ENB 0.9 A 16.6 VSS 17.2 B 17.8 VR 18.4 VL 19.0 VDD 19.6}
 
-# one row of switches; row 2 is turned by 180 degrees so that its ports face the channel
+# one row of switches; row 1 is turned by 180 degrees so that its ports face the channel
 proc draw_row {row y turned} {
     global row_x0 cell_w cell_h port_x
     set k 0
@@ -403,14 +457,15 @@ proc draw_row {row y turned} {
         identify x[string tolower $name]
         select clear
         lassign $nets a b vr
-        foreach {port net} [list A $a B $b VR $vr VL VREFN VDD VDD VSS VSS] {
+        set vss [expr {$turned ? "VSS1" : "VSS"}]
+        foreach {port net} [list A $a B $b VR $vr VL VREFN VDD VDD VSS $vss] {
             set ty [channel_y $net]
             if {$turned} {
                 set x [expr {$x0 + $cell_w - $port_x($port)}]
-                vwire metal4 $x $ty [expr {$y + 0.15}]
+                vwire metal4 $x [expr {$y + $cell_h - 0.15}] $ty
             } else {
                 set x [expr {$x0 + $port_x($port)}]
-                vwire metal4 $x [expr {$y + $cell_h - 0.15}] $ty
+                vwire metal4 $x [expr {$y + 0.15}] $ty
             }
             via 3 $x $ty
             lappend taps $net $x
@@ -419,12 +474,12 @@ proc draw_row {row y turned} {
         foreach port {EN ENB} line $lines {
             if {$turned} {
                 set x [expr {$x0 + $cell_w - $port_x($port)}]
-                vwire metal4 $x [expr {$y + $cell_h - 0.15}] [expr {$y + $cell_h + 0.6}]
-                port_label $line metal4 $x [expr {$y + $cell_h + 0.6}]
-            } else {
-                set x [expr {$x0 + $port_x($port)}]
                 vwire metal4 $x [expr {$y + 0.15}] [expr {$y - 0.6}]
                 port_label $line metal4 $x [expr {$y - 0.6}]
+            } else {
+                set x [expr {$x0 + $port_x($port)}]
+                vwire metal4 $x [expr {$y + $cell_h - 0.15}] [expr {$y + $cell_h + 0.6}]
+                port_label $line metal4 $x [expr {$y + $cell_h + 0.6}]
             }
         }
         incr k
@@ -434,38 +489,53 @@ proc draw_row {row y turned} {
 
 # ---- top level ---------------------------------------------------------------------------------------
 proc draw_top {} {
-    global switch_w row1 row2 row1_y row2_y trunk_x channel out_dir
+    global switch_w switch_coupling row1 row2 row1_y row2_y trunk_x channel out_dir
     foreach kind {rd wr in sh fb} {
-        draw_bsw bsw_$kind $switch_w($kind)
+        draw_bsw bsw_$kind $switch_w($kind) $switch_coupling($kind) [expr {$kind eq "rd" ? "A" : "B"}]
     }
     load dac_core
     array set lines [draw_array]
-    foreach {net x} [concat [draw_row $row1 $row1_y 0] [draw_row $row2 $row2_y 1]] {
+    foreach {net x} [concat [draw_row $row1 $row1_y 1] [draw_row $row2 $row2_y 0]] {
         lappend taps($net) $x
     }
 
     # buffer, joined to the channel (RB, FB, VREFN, VDD, VSS, BO) and to the FB switch's lines
     draw_buffer
-    array set inner {INP RB FB FB VAZ VREFN VDD VDD VSS VSS BO BO}
+    array set inner {INP RB FB FB VAZ VREFN VDD VDD VSS VSS BO BO BO2 BO2}
     foreach {net x} [finish_buffer] {
         if {[info exists inner($net)]} {lappend taps($inner($net)) $x}
     }
-    set xfb [expr {$::row_x0 + $::cell_w * 9}]
+    # a BO track under RB, as long as it
+    lappend taps(BO2) {*}$taps(RB)
+    set xfb [expr {$::row_x0 + $::cell_w * 8}]
     foreach line {AZB AZ} port {EN ENB} y {117.8 117.0} {
-        set x [expr {$xfb - $::port_x($port)}]
+        set x [expr {$xfb + $::port_x($port)}]
         vwire metal4 $x [expr {$row2_y + $::cell_h}] $y
         via 3 $x $y
         hwire metal3 $x [riser_x $line] $y
     }
 
-    # trunks from the array into the channel
-    foreach net {C0 C1 C2 C3 VSS} {
-        set ty [channel_y $net]
-        lappend taps($net) $trunk_x($net)
-        set ys [lsort -real [concat $lines($net) $ty]]
-        vwire metal4 $trunk_x($net) [lindex $ys 0] [lindex $ys end]
-        foreach y $ys {via 3 $trunk_x($net) $y}
+    # trunks from the array into the channel, all as long as the longest; VSS between them
+    set all {}
+    foreach net {C0 C1 C2 C3 VSS} {lappend all {*}$lines($net) [channel_y $net]}
+    set all [lsort -real $all]
+    set lo [lindex $all 0]
+    set hi [lindex $all end]
+    foreach net {C0 C1 C2 C3} {
+        vwire metal4 $trunk_x($net) $lo $hi
+        foreach y [concat $lines($net) [channel_y $net]] {via 3 $trunk_x($net) $y}
+        lappend taps($net) $trunk_x($net) [expr {$::row_x0 + 10 * $::cell_w}]
     }
+    set shields {VSS1 VSS2 VSS3 VSS4 VSS}
+    foreach net {VSSA VSSB VSSC VSS} {
+        vwire metal4 $trunk_x($net) $lo $hi
+        foreach y $lines(VSS) {via 3 $trunk_x($net) $y}
+    }
+    foreach net $shields {
+        via 3 $trunk_x(VSS) [channel_y $net]
+        lappend taps($net) $trunk_x(VSS) [expr {$::row_x0 + 10 * $::cell_w}]
+    }
+
     foreach net $channel {
         if {[info exists taps($net)]} {track [channel_y $net] $taps($net)}
     }
@@ -548,7 +618,7 @@ proc make_channel {name y0 nets} {
 }
 
 set buffer_x0 368.0
-set buffer_y0 53.0
+set buffer_y0 56.5
 set riser_order {BO INP FB AZ AZB VAZ VSS VDD IB NB FX FD X DL OUT CAZ TAIL TAILA DH DX1 DX2}
 proc riser_x {net} {
     return [expr {$::buffer_x0 - 13.5 + 0.6 * [lsearch $::riser_order $net]}]
@@ -560,16 +630,21 @@ proc draw_buffer {} {
     array unset taps
     set x0 $buffer_x0
 
-    # channels and rows, bottom up
-    set top [make_channel c0 $buffer_y0 {VSS FX FD OUT NB X DL GX GD CAZ FB VAZ}]
+    # channels and rows, bottom up; VSSn are shields between nets that must not couple (the
+    # output and the sinks' bias, the folding nodes, X and DL, the held C_az and FB)
+    set c0 {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL GX GD VSS6 CAZ VSS7 FB VAZ}
+    # the NMOS row's band holds the top-level channel
+    set y0 [expr {[channel_y BO2] - 0.6 - 0.8 * ([llength $c0] - 1)}]
+    set buffer_y0 $y0
+    set top [make_channel c0 $y0 $c0]
     set yn [expr {$top + 6.9}]
-    set top [make_channel c1 [expr {$yn + 6.3}] {NB GX GD FX FD AZ AZB}]
-    set top [make_channel c1u [expr {$top + 0.8}] {IB VDD NB TAIL TAILA GX GD A3 DH A4 X OUT VSS}]
+    set top [make_channel c1 [expr {$yn + 6.3}] {NB VSS GX GD VSS1 FX VSS2 FD VSS3 AZ AZB}]
+    set top [make_channel c1u [expr {$top + 0.8}] {IB VDD NB VSS1 TAIL VSS2 TAILA GX GD A3 DH A4 VSS3 X VSS4 OUT VSS}]
     set yp1 [expr {$top + 8.0}]
-    set top [make_channel c2 [expr {$yp1 + 9.0}] {IB DH DL X VDD}]
-    set top [make_channel c2u [expr {$top + 0.8}] {DX1 DX2 TAIL FX FD TAILA VSS}]
+    set top [make_channel c2 [expr {$yp1 + 9.0}] {IB DH VDD DL VSS1 X VSS2}]
+    set top [make_channel c2u [expr {$top + 0.8}] {DX1 VSS1 FX VSS2 FD VSS3 DX2 TAIL TAILA VSS}]
     set yp2 [expr {$top + 7.0}]
-    set top [make_channel c3 [expr {$yp2 + 8.0}] {INP FB VAZ CAZ VSS TAIL DX1 DX2 TAILA FX FD}]
+    set top [make_channel c3 [expr {$yp2 + 8.0}] {INP FB VAZ VSS1 CAZ VSS TAIL DX1 DX2 TAILA FX VSS2 FD}]
 
     # NMOS row: sinks, output sink, reference, cascodes with their boosters, auto-zero switches
     set nrow {
@@ -714,17 +789,34 @@ proc finish_buffer {} {
     # joins outside the buffer: net -> {top-level net, y}
     array set outside [list INP [channel_y RB] FB [channel_y FB] VAZ [channel_y VREFN] \
         VDD [channel_y VDD] VSS [channel_y VSS] BO [channel_y BO] AZ 117.0 AZB 117.8]
+    # shields run the width of their channel from the VSS riser
+    foreach ch [array names chan] {
+        set xmax $rx(VSS)
+        foreach key [array names taps $ch,*] {
+            foreach x $taps($key) {set xmax [expr {max($xmax, $x)}]}
+        }
+        foreach net [dict keys $chan($ch)] {
+            if {[regexp {^VSS\d$} $net]} {set taps($ch,$net) [list $rx(VSS) $xmax]}
+        }
+    }
     set joins {}
     foreach net [array names rx] {
         set ys {}
-        foreach key [array names taps *,$net] {
-            lassign [split $key ,] ch
-            lappend ys [dict get $chan($ch) $net]
+        set keys [array names taps *,$net]
+        if {$net eq "VSS"} {set keys [array names taps -regexp {,VSS\d?$}]}
+        foreach key $keys {
+            lassign [split $key ,] ch tnet
+            lappend ys [dict get $chan($ch) $tnet]
             lappend taps($key) $rx($net)
         }
+
         if {[info exists outside($net)]} {
             lappend ys $outside($net)
             lappend joins $net $rx($net)
+        }
+        if {$net eq "BO"} {
+            lappend ys [channel_y BO2]
+            lappend joins BO2 $rx($net)
         }
         if {[llength $ys] < 1} continue
         set ys [lsort -real $ys]

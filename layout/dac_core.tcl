@@ -5,7 +5,7 @@
 # ---- sizes ---------------------------------------------------------------------------------------
 # switch kind     main w (um)  coupling from ENB to the capacitor node (fF, 0 = none)
 array set switch_w        {rd 0.15  wr 1.0   in 0.8   sh 0.3   fb 1.0}
-array set switch_coupling {rd 0.10  wr 0.85  in 0.66  sh 0     fb 0}
+array set switch_coupling {rd 0.126 wr 0.816 in 0.707 sh 0     fb 0}
 
 set unit_side   18.25   ;# capacitor unit, four a 2 pF capacitor
 set unit_pitch  23.0
@@ -301,8 +301,8 @@ proc draw_bsw {name w {coupling 0} {coupled B}} {
 # metal4-over-metal3 plate side (um) for a coupling capacitance (fF): C = 0.068 s^2 + 0.07 s,
 # fitted on the extracted plates
 proc coupling_side {c} {
-    # the lines themselves add about 0.01 fF
-    set c [expr {$c - 0.01}]
+    # small plates are mostly fringe: below 0.3 fF the fit reads 0.03 fF high
+    set c [expr {$c < 0.3 ? $c - 0.03 : $c + 0.006}]
     return [expr {(-0.07 + sqrt(0.0049 + 0.272 * $c)) / 0.136}]
 }
 
@@ -566,6 +566,7 @@ proc mos_row {x0 y items below above} {
         if {$nf > 1} {lappend params conn_gates 1}
         set pins [device $kind $inst [list left $x] $y {*}$params]
         lassign $::last_bbox bx1 by1 bx2 by2
+        set ::dev_left($inst) $x
         set ::dev_right($inst) [expr {$x + $bx2 - $bx1}]
         lassign $nets dnet gnet snet
         if {$nf == 1} {
@@ -632,14 +633,14 @@ proc draw_buffer {} {
 
     # channels and rows, bottom up; VSSn are shields between nets that must not couple (the
     # output and the sinks' bias, the folding nodes, X and DL, the held C_az and FB)
-    set c0 {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL GX GD VSS6 CAZ VSS7 FB VAZ}
+    set c0 {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL GX GD VSS6 CAZ VSS7 FB VAZ VDD}
     # the NMOS row's band holds the top-level channel
     set y0 [expr {[channel_y BO2] - 0.6 - 0.8 * ([llength $c0] - 1)}]
     set buffer_y0 $y0
     set top [make_channel c0 $y0 $c0]
     set yn [expr {$top + 6.9}]
-    set top [make_channel c1 [expr {$yn + 6.3}] {NB VSS GX GD VSS1 FX VSS2 FD VSS3 AZ AZB}]
-    set top [make_channel c1u [expr {$top + 0.8}] {IB VDD NB VSS1 TAIL VSS2 TAILA GX GD A3 DH A4 VSS3 X VSS4 OUT VSS}]
+    set top [make_channel c1 [expr {$yn + 6.3}] {NB VSS GX GD VSS1 FX VSS2 FD VSS3 AZ AZB VSS4 IB VDD}]
+    set top [make_channel c1u [expr {$top + 0.8}] {IB VDD NB VSS1 TAIL VSS2 TAILA A3 DH A4 VSS3 X VSS4 OUT VSS}]
     set yp1 [expr {$top + 8.0}]
     set top [make_channel c2 [expr {$yp1 + 9.0}] {IB DH VDD DL VSS1 X VSS2}]
     set top [make_channel c2u [expr {$top + 0.8}] {DX1 VSS1 FX VSS2 FD VSS3 DX2 TAIL TAILA VSS}]
@@ -654,9 +655,12 @@ proc draw_buffer {} {
         {xnr  sg13_lv_nmos 6  2    1  {NB NB VSS}}
         {xnc1 sg13_lv_nmos 4  0.5  1  {X GX FX}}
         {xb1  sg13_lv_nmos 2  1    1  {GX FX VSS}}
-        {gap 1.2}
-        {xnc2 sg13_lv_nmos 4  0.5  1  {DL GD FD}}
+        {gap 2.0}
+        {xpb1 sg13_lv_pmos 1.5 0.5 1  {GX IB VDD}}
+        {xpb2 sg13_lv_pmos 1.5 0.5 1  {GD IB VDD}}
+        {gap 2.0}
         {xb2  sg13_lv_nmos 2  1    1  {GD FD VSS}}
+        {xnc2 sg13_lv_nmos 4  0.5  1  {DL GD FD}}
         {gap 1.2}
         {xsaz sg13_lv_nmos 1  0.13 1  {OUT AZ CAZ}}
         {xdaz sg13_lv_nmos 0.5 0.13 1 {CAZ AZB CAZ}}
@@ -664,6 +668,11 @@ proc draw_buffer {} {
     }
     set xe [mos_row $x0 $yn $nrow c0 c1]
     row_tap p [expr {$x0 - 0.6}] $xe [expr {$yn - 6.2}] VSS c0
+    # booster loads in a well of their own beside their boosters, to keep GX and GD short
+    set x1 [expr {$::dev_left(xpb1) - 0.8}]
+    set x2 [expr {$::dev_right(xpb2) + 0.8}]
+    rect nwell $x1 [expr {$yn - 2.0}] $x2 [expr {$yn + 2.8}]
+    row_tap n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] [expr {$yn + 2.1}] VDD c1
 
     # PMOS row on VDD: references, tails, booster loads, cascode mirror, output driver
     set prow {
@@ -678,12 +687,6 @@ proc draw_buffer {} {
         {xp6  sg13_lv_pmos 12   0.3 8 {OUT X VDD}}
     }
     set xe [mos_row $x0 $yp1 $prow c1u c2]
-    # booster loads above their boosters
-    set xe [mos_row [expr {$::dev_right(xnc1) - 2.0}] $yp1 {
-        {xpb1 sg13_lv_pmos 1.5 0.5 1 {GX IB VDD}}
-        {gap 1.8}
-        {xpb2 sg13_lv_pmos 1.5 0.5 1 {GD IB VDD}}
-    } c1u c2]
     rect nwell [expr {$x0 - 1.0}] [expr {$yp1 - 8.0}] [expr {$xe + 0.6}] [expr {$yp1 + 9.0}]
     row_tap n [expr {$x0 - 0.6}] $xe [expr {$yp1 + 8.2}] VDD c2
 
@@ -785,7 +788,7 @@ proc finish_buffer {} {
         set rx($net) [riser_x $net]
     }
     set rx(GX) [expr {$::dev_right(xb1) + 0.6}]
-    set rx(GD) [expr {$::dev_right(xb2) + 0.6}]
+    set rx(GD) [expr {$::dev_right(xpb2) + 1.4}]
     # joins outside the buffer: net -> {top-level net, y}
     array set outside [list INP [channel_y RB] FB [channel_y FB] VAZ [channel_y VREFN] \
         VDD [channel_y VDD] VSS [channel_y VSS] BO [channel_y BO] AZ 117.0 AZB 117.8]

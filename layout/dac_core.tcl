@@ -508,7 +508,7 @@ proc draw_top {} {
     # a BO track under RB, as long as it
     lappend taps(BO2) {*}$taps(RB)
     set xfb [expr {$::row_x0 + $::cell_w * 8}]
-    foreach line {AZB AZ} port {EN ENB} y {117.8 117.0} {
+    foreach line {AZB AZ} port {EN ENB} y {114.8 114.0} {
         set x [expr {$xfb + $::port_x($port)}]
         vwire metal4 $x [expr {$row2_y + $::cell_h}] $y
         via 3 $x $y
@@ -553,8 +553,10 @@ proc draw_top {} {
 # their devices to keep those nodes small.
 
 # a row of MOS devices from x0; items: inst kind finger_w l fingers {D G S}, or "gap" width
-proc mos_row {x0 y items below above} {
+proc mos_row {x0 y items below above {gates_down 0}} {
     global chan taps
+    # with gates_down, drains and sources rise to the channel "above" and gates drop to "below"
+    if {$gates_down} {lassign [list $above $below] below above}
     set x $x0
     foreach item $items {
         if {[lindex $item 0] eq "gap"} {
@@ -587,8 +589,17 @@ proc mos_row {x0 y items below above} {
             }
             lappend taps($below,$net) [lindex $pin 0]
         }
-        if {$nf == 1} {gate_pad [dict get $pins G] $y}
-        set g [gate_via [dict get $pins G]]
+        if {$gates_down} {
+            lassign [dict get $pins G] gx gy
+            set gy [expr {2 * $y - $gy}]
+            if {$nf == 1} {gate_pad [list $gx $gy] $y}
+            rect metal1 [expr {$gx - 0.15}] [expr {$gy - 0.5}] [expr {$gx + 0.15}] [expr {$gy + 0.08}]
+            via 1 $gx [expr {$gy - 0.35}]
+            set g [list $gx [expr {$gy - 0.35}]]
+        } else {
+            if {$nf == 1} {gate_pad [dict get $pins G] $y}
+            set g [gate_via [dict get $pins G]]
+        }
         drop $g [dict get $chan($above) $gnet]
         lappend taps($above,$gnet) [lindex $g 0]
         set x [expr {$x + $bx2 - $bx1 + 0.8}]
@@ -632,20 +643,22 @@ proc draw_buffer {} {
     set x0 $buffer_x0
 
     # channels and rows, bottom up; VSSn are shields between nets that must not couple (the
-    # output and the sinks' bias, the folding nodes, X and DL, the held C_az and FB)
-    set c0 {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL GX GD VSS6 CAZ VSS7 FB VAZ VDD}
-    # the NMOS row's band holds the top-level channel
-    set y0 [expr {[channel_y BO2] - 0.6 - 0.8 * ([llength $c0] - 1)}]
+    # output and the sinks' bias, the folding nodes, X and DL, the held C_az and FB). The NMOS
+    # row has its gates below it, so that its drains and sources meet those of the input row in
+    # one channel and the folding nodes stay short; the NMOS row's band holds the top channel.
+    set cg {NB VSS GX GD VDD VSS1 FX VSS2 FD VSS3 AZ AZB VSS4 IB}
+    set y0 [expr {[channel_y BO2] - 0.5 - 0.8 * ([llength $cg] - 1)}]
     set buffer_y0 $y0
-    set top [make_channel c0 $y0 $c0]
-    set yn [expr {$top + 6.9}]
-    set top [make_channel c1 [expr {$yn + 6.3}] {NB VSS GX GD VSS1 FX VSS2 FD VSS3 AZ AZB VSS4 IB VDD}]
-    set top [make_channel c1u [expr {$top + 0.8}] {IB VDD NB VSS1 TAIL VSS2 TAILA A3 DH A4 VSS3 X VSS4 OUT VSS}]
-    set yp1 [expr {$top + 8.0}]
-    set top [make_channel c2 [expr {$yp1 + 9.0}] {IB DH VDD DL VSS1 X VSS2}]
-    set top [make_channel c2u [expr {$top + 0.8}] {DX1 VSS1 FX VSS2 FD VSS3 DX2 TAIL TAILA VSS}]
+    set top [make_channel cg $y0 $cg]
+    set yn [expr {$top + 7.0}]
+    set top [make_channel c1l [expr {$yn + 6.1}] {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL VSS6 CAZ VSS7 FB VAZ VDD IB}]
+    set top [make_channel c1u [expr {$top + 0.8}] {DX1 VSS1 FX VSS2 FD VSS3 DX2 TAIL TAILA VSS}]
     set yp2 [expr {$top + 7.0}]
-    set top [make_channel c3 [expr {$yp2 + 8.0}] {INP FB VAZ VSS1 CAZ VSS TAIL DX1 DX2 TAILA FX VSS2 FD}]
+    set top [make_channel c2l [expr {$yp2 + 8.0}] {INP FB VAZ VSS1 CAZ VSS TAIL DX1 DX2 TAILA FX VSS2 FD}]
+    set top [make_channel c2u [expr {$top + 0.8}] {IB VDD NB VSS1 TAIL VSS2 TAILA A3 DH A4 VSS3 X VSS4 OUT VSS}]
+    set yp1 [expr {$top + 8.0}]
+    set top [make_channel c3 [expr {$yp1 + 9.0}] {IB DH VDD DL VSS1 X VSS2}]
+    set c3top $top
 
     # NMOS row: sinks, output sink, reference, cascodes with their boosters, auto-zero switches
     set nrow {
@@ -654,41 +667,31 @@ proc draw_buffer {} {
         {xno  sg13_lv_nmos 10 2    18 {OUT NB VSS}}
         {xnr  sg13_lv_nmos 6  2    1  {NB NB VSS}}
         {xnc1 sg13_lv_nmos 4  0.5  1  {X GX FX}}
+    }
+    set xe [mos_row $x0 $yn $nrow cg c1l 1]
+    # the boosters and their loads face the other way, so that every tap of GX and GD lies in
+    # the channel below the row
+    set xe [mos_row $xe $yn {
         {xb1  sg13_lv_nmos 2  1    1  {GX FX VSS}}
         {gap 2.0}
         {xpb1 sg13_lv_pmos 1.5 0.5 1  {GX IB VDD}}
         {xpb2 sg13_lv_pmos 1.5 0.5 1  {GD IB VDD}}
         {gap 2.0}
         {xb2  sg13_lv_nmos 2  1    1  {GD FD VSS}}
+    } cg c1l 0]
+    set xe [mos_row $xe $yn {
         {xnc2 sg13_lv_nmos 4  0.5  1  {DL GD FD}}
         {gap 1.2}
         {xsaz sg13_lv_nmos 1  0.13 1  {OUT AZ CAZ}}
         {xdaz sg13_lv_nmos 0.5 0.13 1 {CAZ AZB CAZ}}
         {xsfb sg13_lv_nmos 1  0.13 1  {FB AZ VAZ}}
-    }
-    set xe [mos_row $x0 $yn $nrow c0 c1]
-    row_tap p [expr {$x0 - 0.6}] $xe [expr {$yn - 6.2}] VSS c0
+    } cg c1l 1]
+    row_tap p [expr {$x0 - 0.6}] $xe [expr {$yn - 6.2}] VSS cg
     # booster loads in a well of their own beside their boosters, to keep GX and GD short
     set x1 [expr {$::dev_left(xpb1) - 0.8}]
     set x2 [expr {$::dev_right(xpb2) + 0.8}]
     rect nwell $x1 [expr {$yn - 2.0}] $x2 [expr {$yn + 2.8}]
-    row_tap n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] [expr {$yn + 2.1}] VDD c1
-
-    # PMOS row on VDD: references, tails, booster loads, cascode mirror, output driver
-    set prow {
-        {xpr  sg13_lv_pmos 7.5  0.5 1 {IB IB VDD}}
-        {xpn  sg13_lv_pmos 7.5  0.5 1 {NB IB VDD}}
-        {xpt  sg13_lv_pmos 7.5  0.5 9 {TAIL IB VDD}}
-        {xpa  sg13_lv_pmos 6.75 0.5 5 {TAILA IB VDD}}
-        {xp3  sg13_lv_pmos 14   1   2 {A3 DH VDD}}
-        {xpc3 sg13_lv_pmos 8    0.5 2 {DH DL A3}}
-        {xp4  sg13_lv_pmos 14   1   2 {A4 DH VDD}}
-        {xpc4 sg13_lv_pmos 8    0.5 2 {X DL A4}}
-        {xp6  sg13_lv_pmos 12   0.3 8 {OUT X VDD}}
-    }
-    set xe [mos_row $x0 $yp1 $prow c1u c2]
-    rect nwell [expr {$x0 - 1.0}] [expr {$yp1 - 8.0}] [expr {$xe + 0.6}] [expr {$yp1 + 9.0}]
-    row_tap n [expr {$x0 - 0.6}] $xe [expr {$yp1 + 8.2}] VDD c2
+    row_tap n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] [expr {$yn + 2.1}] VDD c1l
 
     # PMOS row in wells of their own: input pair (ABBA), input cascodes, nulling pair, clamps
     set groups {
@@ -702,26 +705,42 @@ proc draw_buffer {} {
     }
     set x $x0
     foreach {well items} $groups {
-        set xe [mos_row $x $yp2 $items c2u c3]
+        set xe [mos_row $x $yp2 $items c1u c2l]
         rect nwell [expr {$x - 1.0}] [expr {$yp2 - 7.0}] [expr {$xe + 0.6}] [expr {$yp2 + 8.0}]
-        row_tap n [expr {$x - 0.6}] $xe [expr {$yp2 + 7.2}] $well c3
+        row_tap n [expr {$x - 0.6}] $xe [expr {$yp2 + 7.2}] $well c2l
         set x [expr {$xe + 2.5}]
     }
+
+    # PMOS row on VDD: references, tails, cascode mirror, output driver
+    set prow {
+        {xpr  sg13_lv_pmos 7.5  0.5 1 {IB IB VDD}}
+        {xpn  sg13_lv_pmos 7.5  0.5 1 {NB IB VDD}}
+        {xpt  sg13_lv_pmos 7.5  0.5 9 {TAIL IB VDD}}
+        {xpa  sg13_lv_pmos 6.75 0.5 5 {TAILA IB VDD}}
+        {xp3  sg13_lv_pmos 14   1   2 {A3 DH VDD}}
+        {xpc3 sg13_lv_pmos 8    0.5 2 {DH DL A3}}
+        {xp4  sg13_lv_pmos 14   1   2 {A4 DH VDD}}
+        {xpc4 sg13_lv_pmos 8    0.5 2 {X DL A4}}
+        {xp6  sg13_lv_pmos 12   0.3 8 {OUT X VDD}}
+    }
+    set xe [mos_row $x0 $yp1 $prow c2u c3]
+    rect nwell [expr {$x0 - 1.0}] [expr {$yp1 - 8.0}] [expr {$xe + 0.6}] [expr {$yp1 + 9.0}]
+    row_tap n [expr {$x0 - 0.6}] $xe [expr {$yp1 + 8.2}] VDD c3
 
     # resistors beside the upper PMOS rows, capacitors at the right
     set xr [expr {$buffer_x0 + 114.0}]
     set r [device rppd xr3 $xr $yp1 w 0.5 l 19 bar 0]
-    drop [dict get $r R1] [dict get $chan(c2) DL]
-    drop [dict get $r R2] [dict get $chan(c1u) DH]
-    lappend taps(c2,DL) [lindex [dict get $r R1] 0]
-    lappend taps(c1u,DH) [lindex [dict get $r R2] 0]
-    resistor_ring $xr $yp1 0.5
+    drop [dict get $r R1] [dict get $chan(c3) DL]
+    drop [dict get $r R2] [dict get $chan(c2u) DH]
+    lappend taps(c3,DL) [lindex [dict get $r R1] 0]
+    lappend taps(c2u,DH) [lindex [dict get $r R2] 0]
+    resistor_ring $xr $yp1 0.5 c2u
     set r [device rppd xrz [expr {$xr + 8.0}] $yp1 w 2 l 16 bar 0]
-    set ycz [expr {[dict get $chan(c2) IB] - 0.8}]
+    set ycz [expr {[dict get $chan(c3) IB] - 0.8}]
     drop [dict get $r R1] $ycz
-    drop [dict get $r R2] [dict get $chan(c1u) OUT]
-    lappend taps(c1u,OUT) [lindex [dict get $r R2] 0]
-    resistor_ring [expr {$xr + 8.0}] $yp1 2.0
+    drop [dict get $r R2] [dict get $chan(c2u) OUT]
+    lappend taps(c2u,OUT) [lindex [dict get $r R2] 0]
+    resistor_ring [expr {$xr + 8.0}] $yp1 2.0 c2u
     set cz [list [lindex [dict get $r R1] 0]]
 
     # C_az: top plate on CAZ, bottom plate on VSS
@@ -729,20 +748,20 @@ proc draw_buffer {} {
     set xc [expr {$buffer_x0 + 149.0}]
     set yc [expr {$buffer_y0 + 30.0}]
     device cap_cmim xcaz $xc $yc w $side l $side
-    set xt [top_plate_drop $xc $yc $side [dict get $chan(c0) CAZ]]
-    lappend taps(c0,CAZ) $xt
-    bottom_plate_drop [expr {$xt + 3.0}] $yc $side [dict get $chan(c0) VSS]
-    lappend taps(c0,VSS) [expr {$xt + 3.0}]
+    set xt [top_plate_drop $xc $yc $side [dict get $chan(c1l) CAZ]]
+    lappend taps(c1l,CAZ) $xt
+    bottom_plate_drop [expr {$xt + 3.0}] $yc $side [dict get $chan(c1l) VSS]
+    lappend taps(c1l,VSS) [expr {$xt + 3.0}]
 
     # C_c in two units: top plate on CZ, bottom plate on X
     set side 22.35
     foreach inst {xcca xccb} xc [list [expr {$buffer_x0 + 142.0}] [expr {$buffer_x0 + 168.0}]] {
-        set yc [expr {[dict get $chan(c2) IB] + 15.0}]
+        set yc [expr {$c3top + 15.0}]
         device cap_cmim $inst $xc $yc w $side l $side
         set xt [top_plate_drop $xc $yc $side $ycz]
         lappend cz $xt
-        bottom_plate_drop [expr {$xt + 3.0}] $yc $side [dict get $chan(c2) X]
-        lappend taps(c2,X) [expr {$xt + 3.0}]
+        bottom_plate_drop [expr {$xt + 3.0}] $yc $side [dict get $chan(c3) X]
+        lappend taps(c3,X) [expr {$xt + 3.0}]
     }
     track $ycz $cz
     return [list $yn $yp1 $yp2]
@@ -771,13 +790,13 @@ proc bottom_plate_drop {x yc side y} {
     via 3 $x $y
 }
 
-# resistor guard ring, from its left side at the body's middle, to VSS in channel c1u
-proc resistor_ring {x y w} {
+# resistor guard ring, from its left side at the body's middle, to VSS in a channel
+proc resistor_ring {x y w channel} {
     global chan taps
     set xv [expr {$x - $w / 2 - 0.56}]
     via 1 $xv $y
-    drop [list $xv $y] [dict get $chan(c1u) VSS]
-    lappend taps(c1u,VSS) $xv
+    drop [list $xv $y] [dict get $chan($channel) VSS]
+    lappend taps($channel,VSS) $xv
 }
 
 # risers at the left of the buffer; joins to the top-level channel returned as {net x ...}
@@ -791,7 +810,7 @@ proc finish_buffer {} {
     set rx(GD) [expr {$::dev_right(xpb2) + 1.4}]
     # joins outside the buffer: net -> {top-level net, y}
     array set outside [list INP [channel_y RB] FB [channel_y FB] VAZ [channel_y VREFN] \
-        VDD [channel_y VDD] VSS [channel_y VSS] BO [channel_y BO] AZ 117.0 AZB 117.8]
+        VDD [channel_y VDD] VSS [channel_y VSS] BO [channel_y BO] AZ 114.0 AZB 114.8]
     # shields run the width of their channel from the VSS riser
     foreach ch [array names chan] {
         set xmax $rx(VSS)
@@ -821,10 +840,10 @@ proc finish_buffer {} {
             lappend ys [channel_y BO2]
             lappend joins BO2 $rx($net)
         }
-        if {[llength $ys] < 1} continue
+        if {[llength $ys] < 2 && ![info exists outside($net)]} continue
         set ys [lsort -real $ys]
         # the BO riser is a shield beside the input's riser, as long as it
-        set top [expr {$net eq "BO" ? [dict get $chan(c3) FB] : [lindex $ys end]}]
+        set top [expr {$net eq "BO" ? [dict get $chan(c2l) FB] : [lindex $ys end]}]
         vwire metal4 $rx($net) [lindex $ys 0] $top
         foreach y $ys {via 3 $rx($net) $y}
         if {$net eq "IB"} {port_label IB metal4 $rx($net) [lindex $ys end]}

@@ -155,7 +155,12 @@ proc draw_bsw {name w {coupling 0} {coupled B}} {
 
     # tracks: below the NMOS row (drains and sources, the ports' side), above it (NMOS gates,
     # then PMOS drains and sources), above the PMOS row (PMOS gates); VSSB shields B from VR
-    set tb {A 0.8 VSS 1.4 B 2.0 VSSB 2.6 VR 3.2 VL 3.8 NC 4.4 N 5.0 Y 5.6 G 6.2}
+    # on a read switch B is RB, kept between BO lines (VR2, VR); elsewhere VSSB keeps B off VR
+    if {$coupled eq "A"} {
+        set tb {A 0.8 VSS 1.4 VR2 2.0 B 2.6 VR 3.2 VL 3.8 NC 4.4 N 5.0 Y 5.6 G 6.2}
+    } else {
+        set tb {A 0.8 VSS 1.4 B 2.0 VSSB 2.6 VR 3.2 VL 3.8 NC 4.4 N 5.0 Y 5.6 G 6.2}
+    }
     set yn 8.2
     set tm {G 10.2 ENB 10.8 VDD 11.4 EN 12.0 VDDP 12.8 P 13.4 GP 14.0 Y 14.6}
     set yp 16.2
@@ -193,7 +198,7 @@ proc draw_bsw {name w {coupling 0} {coupled B}} {
         lappend taptm($gnet) [lindex $g 0]
     }
     lappend taptb(VSS) 15.765
-    lappend taptb(VSSB) 14.5
+    if {[dict exists $tb VSSB]} {lappend taptb(VSSB) 14.5} else {lappend taptb(VR2) 14.5}
 
     # PMOS row: MP1 and MP2 in the well on P, MP3 in its own well on VDD
     set p(MP1) [device sg13_lv_pmos mp1 1.2 $yp w 0.5 {*}$mos_common]
@@ -244,11 +249,16 @@ proc draw_bsw {name w {coupling 0} {coupled B}} {
         Y   {2.7  {tb Y tm Y tt Y}}
         P   {3.3  {tm P}}
         A   {16.6 {tb A}}
-        VSS {17.2 {tb VSS tb VSSB}}
+        VSS {17.2 {tb VSS}}
         B   {17.8 {tb B}}
         VR  {18.4 {tb VR}}
         VL  {19.0 {tb VL}}
         VDD {19.6 {tm VDD tm VDDP}}
+    }
+    if {[dict exists $tb VSSB]} {
+        dict set risers VSS {17.2 {tb VSS tb VSSB}}
+    } else {
+        dict set risers VR {18.4 {tb VR tb VR2}}
     }
     foreach {net spec} $risers {
         lassign $spec x joins
@@ -505,10 +515,15 @@ proc draw_top {} {
     foreach {net x} [finish_buffer] {
         if {[info exists inner($net)]} {lappend taps($inner($net)) $x}
     }
-    # a BO track under RB, as long as it
+    # a BO track beside RB, as long as it, and a Metal2 BO shield under both
     lappend taps(BO2) {*}$taps(RB)
+    set xs [lsort -real $taps(RB)]
+    set x1 [lindex $xs 0]
+    set x2 [lindex $xs end]
+    rect metal2 [expr {$x1 - 0.3}] [expr {[channel_y BO2] - 0.15}] [expr {$x2 + 0.3}] [expr {[channel_y RB] + 0.3}]
+    foreach x [list $x1 $x2] {via 2 $x [channel_y BO2]}
     set xfb [expr {$::row_x0 + $::cell_w * 8}]
-    foreach line {AZB AZ} port {EN ENB} y {114.8 114.0} {
+    foreach line {AZB AZ} port {EN ENB} y [list [expr {$::az_y + 0.8}] $::az_y] {
         set x [expr {$xfb + $::port_x($port)}]
         vwire metal4 $x [expr {$row2_y + $::cell_h}] $y
         via 3 $x $y
@@ -654,8 +669,10 @@ proc draw_buffer {} {
     set top [make_channel c1l [expr {$yn + 6.1}] {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL VSS6 CAZ VSS7 FB VAZ VDD IB}]
     set top [make_channel c1u [expr {$top + 0.8}] {DX1 VSS1 FX VSS2 FD VSS3 DX2 TAIL TAILA VSS}]
     set yp2 [expr {$top + 7.0}]
-    set top [make_channel c2l [expr {$yp2 + 8.0}] {INP FB VAZ VSS1 CAZ VSS TAIL DX1 DX2 TAILA FX VSS2 FD}]
+    set top [make_channel c2l [expr {$yp2 + 7.2}] {FBL INP FB VAZ VSS1 CAZ VSS TAIL DX1 DX2 TAILA FX VSS2 FD}]
     set top [make_channel c2u [expr {$top + 0.8}] {IB VDD NB VSS1 TAIL VSS2 TAILA A3 DH A4 VSS3 X VSS4 OUT VSS}]
+    # the FB switch's lines arrive over the top PMOS row, clear of every channel
+    set ::az_y [expr {$top + 2.0}]
     set yp1 [expr {$top + 8.0}]
     set top [make_channel c3 [expr {$yp1 + 9.0}] {IB DH VDD DL VSS1 X VSS2}]
     set c3top $top
@@ -810,7 +827,7 @@ proc finish_buffer {} {
     set rx(GD) [expr {$::dev_right(xpb2) + 1.4}]
     # joins outside the buffer: net -> {top-level net, y}
     array set outside [list INP [channel_y RB] FB [channel_y FB] VAZ [channel_y VREFN] \
-        VDD [channel_y VDD] VSS [channel_y VSS] BO [channel_y BO] AZ 114.0 AZB 114.8]
+        VDD [channel_y VDD] VSS [channel_y VSS] BO [channel_y BO] AZ $::az_y AZB [expr {$::az_y + 0.8}]]
     # shields run the width of their channel from the VSS riser
     foreach ch [array names chan] {
         set xmax $rx(VSS)
@@ -821,10 +838,16 @@ proc finish_buffer {} {
             if {[regexp {^VSS\d$} $net]} {set taps($ch,$net) [list $rx(VSS) $xmax]}
         }
     }
+    # a line on FB under the input's track, as long as it
+    set xmax $rx(INP)
+    foreach x $taps(c2l,INP) {set xmax [expr {max($xmax, $x)}]}
+    set taps(c2l,FBL) [list $rx(FB) $xmax]
+
     set joins {}
     foreach net [array names rx] {
         set ys {}
         set keys [array names taps *,$net]
+        if {$net eq "FB"} {lappend keys c2l,FBL}
         if {$net eq "VSS"} {set keys [array names taps -regexp {,VSS\d?$}]}
         foreach key $keys {
             lassign [split $key ,] ch tnet

@@ -7,6 +7,45 @@
 array set switch_w        {rd 0.15  wr 1.0   in 0.8   sh 0.3   fb 1.0}
 array set switch_coupling {rd 0.126 wr 0.816 in 0.707 sh 0     fb 0}
 
+# buffer device  finger w (um), l (um), fingers (the input pair is drawn as two halves each)
+array set buffer_size {
+    xns1  {6     2    9}
+    xns2  {6     2    9}
+    xno   {10    2    18}
+    xnr   {6     2    1}
+    xnc1  {4     0.5  1}
+    xb1   {2     1    1}
+    xpb1  {1.5   0.5  1}
+    xpb2  {1.5   0.5  1}
+    xb2   {2     1    1}
+    xnc2  {4     0.5  1}
+    xsaz  {1     0.13 1}
+    xdaz  {0.5   0.13 1}
+    xsfb  {1     0.13 1}
+    xm1a  {6     0.5  2}
+    xm2a  {6     0.5  2}
+    xm2b  {6     0.5  2}
+    xm1b  {6     0.5  2}
+    xmc1  {12    0.3  16}
+    xmc2  {12    0.3  16}
+    xa1   {6     0.5  3}
+    xa2   {6     0.5  3}
+    xcl1  {5     0.5  1}
+    xcl2  {5     0.5  1}
+    xpr   {7.5   0.5  1}
+    xpn   {7.5   0.5  1}
+    xpt   {7.5   0.5  9}
+    xpa   {6.75  0.5  5}
+    xp3   {14    1    2}
+    xpc3  {8     0.5  2}
+    xp4   {14    1    2}
+    xpc4  {8     0.5  2}
+    xp6   {12    0.3  8}
+}
+
+# buffer passives: poly resistors {w l} (um), capacitors by unit side (um)
+array set buffer_passive {xr3 {0.5 19} xrz {2 16} xcaz 25.8 xcc 22.35}
+
 set unit_side   18.25   ;# capacitor unit, four a 2 pF capacitor
 set unit_pitch  23.0
 set boot_side   8.0     ;# bootstrap capacitor of bsw
@@ -578,7 +617,8 @@ proc mos_row {x0 y items below above {gates_down 0}} {
             set x [expr {$x + [lindex $item 1]}]
             continue
         }
-        lassign $item inst kind wf l nf nets
+        lassign $item inst kind nets
+        lassign $::buffer_size($inst) wf l nf
         set params [list w $wf l $l nf $nf guard 0 viagate 0]
         if {$nf > 1} {lappend params conn_gates 1}
         set pins [device $kind $inst [list left $x] $y {*}$params]
@@ -632,6 +672,13 @@ proc row_tap {kind x1 x2 y net channel} {
     lappend taps($channel,$net) $xv
 }
 
+# half the widest finger among the given buffer devices
+proc half_height {insts} {
+    set w 0
+    foreach inst $insts {set w [expr {max($w, [lindex $::buffer_size($inst) 0])}]}
+    return [expr {$w / 2.0}]
+}
+
 # channel: nets from the bottom at 0.8 um pitch
 proc make_channel {name y0 nets} {
     global chan
@@ -664,104 +711,112 @@ proc draw_buffer {} {
     set cg {NB VSS GX GD VDD VSS1 FX VSS2 FD VSS3 AZ AZB VSS4 IB}
     set y0 [expr {[channel_y BO2] - 0.5 - 0.8 * ([llength $cg] - 1)}]
     set buffer_y0 $y0
+    # half heights of the rows from their widest fingers; the NMOS row's band must hold the
+    # top channel, so it is never under 5 um
+    set hn [expr {max(5.0, [half_height {xns1 xns2 xno xnr xnc1 xb1 xb2 xnc2 xsaz xdaz xsfb}])}]
+    set hp2 [half_height {xm1a xm2a xm2b xm1b xmc1 xmc2 xa1 xa2 xcl1 xcl2}]
+    set hp1 [half_height {xpr xpn xpt xpa xp3 xpc3 xp4 xpc4 xp6}]
+    set hb [half_height {xpb1 xpb2}]
     set top [make_channel cg $y0 $cg]
-    set yn [expr {$top + 7.0}]
-    set top [make_channel c1l [expr {$yn + 6.1}] {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL VSS6 CAZ VSS7 FB VAZ VDD IB}]
+    set yn [expr {$top + $hn + 2.0}]
+    set top [make_channel c1l [expr {$yn + $hn + 1.1}] {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL VSS6 CAZ VSS7 FB VAZ VDD IB}]
     set top [make_channel c1u [expr {$top + 0.8}] {DX1 VSS1 FX VSS2 FD VSS3 DX2 TAIL TAILA VSS}]
-    set yp2 [expr {$top + 7.0}]
-    set top [make_channel c2l [expr {$yp2 + 7.2}] {FBL INP FB VAZ VSS1 CAZ VSS TAIL DX1 DX2 TAILA FX VSS2 FD}]
+    set yp2 [expr {$top + $hp2 + 1.0}]
+    set top [make_channel c2l [expr {$yp2 + $hp2 + 1.2}] {FBL INP FB VAZ VSS1 CAZ VSS TAIL DX1 DX2 TAILA FX VSS2 FD}]
     set top [make_channel c2u [expr {$top + 0.8}] {IB VDD NB VSS1 TAIL VSS2 TAILA A3 DH A4 VSS3 X VSS4 OUT VSS}]
     # the FB switch's lines arrive over the top PMOS row, clear of every channel
     set ::az_y [expr {$top + 2.0}]
-    set yp1 [expr {$top + 8.0}]
-    set top [make_channel c3 [expr {$yp1 + 9.0}] {IB DH VDD DL VSS1 X VSS2}]
+    set yp1 [expr {$top + $hp1 + 1.0}]
+    set top [make_channel c3 [expr {$yp1 + $hp1 + 2.0}] {IB DH VDD DL VSS1 X VSS2}]
     set c3top $top
 
     # NMOS row: sinks, output sink, reference, cascodes with their boosters, auto-zero switches
     set nrow {
-        {xns1 sg13_lv_nmos 6  2    9  {FX NB VSS}}
-        {xns2 sg13_lv_nmos 6  2    9  {FD NB VSS}}
-        {xno  sg13_lv_nmos 10 2    18 {OUT NB VSS}}
-        {xnr  sg13_lv_nmos 6  2    1  {NB NB VSS}}
-        {xnc1 sg13_lv_nmos 4  0.5  1  {X GX FX}}
+        {xns1 sg13_lv_nmos {FX NB VSS}}
+        {xns2 sg13_lv_nmos {FD NB VSS}}
+        {xno sg13_lv_nmos {OUT NB VSS}}
+        {xnr sg13_lv_nmos {NB NB VSS}}
+        {xnc1 sg13_lv_nmos {X GX FX}}
     }
     set xe [mos_row $x0 $yn $nrow cg c1l 1]
     # the boosters and their loads face the other way, so that every tap of GX and GD lies in
     # the channel below the row
     set xe [mos_row $xe $yn {
-        {xb1  sg13_lv_nmos 2  1    1  {GX FX VSS}}
+        {xb1 sg13_lv_nmos {GX FX VSS}}
         {gap 2.0}
-        {xpb1 sg13_lv_pmos 1.5 0.5 1  {GX IB VDD}}
-        {xpb2 sg13_lv_pmos 1.5 0.5 1  {GD IB VDD}}
+        {xpb1 sg13_lv_pmos {GX IB VDD}}
+        {xpb2 sg13_lv_pmos {GD IB VDD}}
         {gap 2.0}
-        {xb2  sg13_lv_nmos 2  1    1  {GD FD VSS}}
+        {xb2 sg13_lv_nmos {GD FD VSS}}
     } cg c1l 0]
     set xe [mos_row $xe $yn {
-        {xnc2 sg13_lv_nmos 4  0.5  1  {DL GD FD}}
+        {xnc2 sg13_lv_nmos {DL GD FD}}
         {gap 1.2}
-        {xsaz sg13_lv_nmos 1  0.13 1  {OUT AZ CAZ}}
-        {xdaz sg13_lv_nmos 0.5 0.13 1 {CAZ AZB CAZ}}
-        {xsfb sg13_lv_nmos 1  0.13 1  {FB AZ VAZ}}
+        {xsaz sg13_lv_nmos {OUT AZ CAZ}}
+        {xdaz sg13_lv_nmos {CAZ AZB CAZ}}
+        {xsfb sg13_lv_nmos {FB AZ VAZ}}
     } cg c1l 1]
-    row_tap p [expr {$x0 - 0.6}] $xe [expr {$yn - 6.2}] VSS cg
+    row_tap p [expr {$x0 - 0.6}] $xe [expr {$yn - $hn - 1.2}] VSS cg
     # booster loads in a well of their own beside their boosters, to keep GX and GD short
     set x1 [expr {$::dev_left(xpb1) - 0.8}]
     set x2 [expr {$::dev_right(xpb2) + 0.8}]
-    rect nwell $x1 [expr {$yn - 2.0}] $x2 [expr {$yn + 2.8}]
-    row_tap n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] [expr {$yn + 2.1}] VDD c1l
+    rect nwell $x1 [expr {$yn - $hb - 1.25}] $x2 [expr {$yn + $hb + 2.05}]
+    row_tap n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] [expr {$yn + $hb + 1.35}] VDD c1l
 
     # PMOS row in wells of their own: input pair (ABBA), input cascodes, nulling pair, clamps
     set groups {
-        TAIL  {{xm1a sg13_lv_pmos 6 0.5 2 {DX1 INP TAIL}} {xm2a sg13_lv_pmos 6 0.5 2 {DX2 FB TAIL}}
-               {xm2b sg13_lv_pmos 6 0.5 2 {DX2 FB TAIL}} {xm1b sg13_lv_pmos 6 0.5 2 {DX1 INP TAIL}}}
-        DX1   {{xmc1 sg13_lv_pmos 12 0.3 16 {FX FB DX1}}}
-        DX2   {{xmc2 sg13_lv_pmos 12 0.3 16 {FD FB DX2}}}
-        TAILA {{xa1 sg13_lv_pmos 6 0.5 3 {FX VAZ TAILA}} {xa2 sg13_lv_pmos 6 0.5 3 {FD CAZ TAILA}}}
-        FX    {{xcl1 sg13_lv_pmos 5 0.5 1 {VSS VSS FX}}}
-        FD    {{xcl2 sg13_lv_pmos 5 0.5 1 {VSS VSS FD}}}
+        TAIL  {{xm1a sg13_lv_pmos {DX1 INP TAIL}} {xm2a sg13_lv_pmos {DX2 FB TAIL}}
+               {xm2b sg13_lv_pmos {DX2 FB TAIL}} {xm1b sg13_lv_pmos {DX1 INP TAIL}}}
+        DX1   {{xmc1 sg13_lv_pmos {FX FB DX1}}}
+        DX2   {{xmc2 sg13_lv_pmos {FD FB DX2}}}
+        TAILA {{xa1 sg13_lv_pmos {FX VAZ TAILA}} {xa2 sg13_lv_pmos {FD CAZ TAILA}}}
+        FX    {{xcl1 sg13_lv_pmos {VSS VSS FX}}}
+        FD    {{xcl2 sg13_lv_pmos {VSS VSS FD}}}
     }
     set x $x0
     foreach {well items} $groups {
         set xe [mos_row $x $yp2 $items c1u c2l]
-        rect nwell [expr {$x - 1.0}] [expr {$yp2 - 7.0}] [expr {$xe + 0.6}] [expr {$yp2 + 8.0}]
-        row_tap n [expr {$x - 0.6}] $xe [expr {$yp2 + 7.2}] $well c2l
+        rect nwell [expr {$x - 1.0}] [expr {$yp2 - $hp2 - 1.0}] [expr {$xe + 0.6}] [expr {$yp2 + $hp2 + 2.0}]
+        row_tap n [expr {$x - 0.6}] $xe [expr {$yp2 + $hp2 + 1.2}] $well c2l
         set x [expr {$xe + 2.5}]
     }
 
     # PMOS row on VDD: references, tails, cascode mirror, output driver
     set prow {
-        {xpr  sg13_lv_pmos 7.5  0.5 1 {IB IB VDD}}
-        {xpn  sg13_lv_pmos 7.5  0.5 1 {NB IB VDD}}
-        {xpt  sg13_lv_pmos 7.5  0.5 9 {TAIL IB VDD}}
-        {xpa  sg13_lv_pmos 6.75 0.5 5 {TAILA IB VDD}}
-        {xp3  sg13_lv_pmos 14   1   2 {A3 DH VDD}}
-        {xpc3 sg13_lv_pmos 8    0.5 2 {DH DL A3}}
-        {xp4  sg13_lv_pmos 14   1   2 {A4 DH VDD}}
-        {xpc4 sg13_lv_pmos 8    0.5 2 {X DL A4}}
-        {xp6  sg13_lv_pmos 12   0.3 8 {OUT X VDD}}
+        {xpr sg13_lv_pmos {IB IB VDD}}
+        {xpn sg13_lv_pmos {NB IB VDD}}
+        {xpt sg13_lv_pmos {TAIL IB VDD}}
+        {xpa sg13_lv_pmos {TAILA IB VDD}}
+        {xp3 sg13_lv_pmos {A3 DH VDD}}
+        {xpc3 sg13_lv_pmos {DH DL A3}}
+        {xp4 sg13_lv_pmos {A4 DH VDD}}
+        {xpc4 sg13_lv_pmos {X DL A4}}
+        {xp6 sg13_lv_pmos {OUT X VDD}}
     }
     set xe [mos_row $x0 $yp1 $prow c2u c3]
-    rect nwell [expr {$x0 - 1.0}] [expr {$yp1 - 8.0}] [expr {$xe + 0.6}] [expr {$yp1 + 9.0}]
-    row_tap n [expr {$x0 - 0.6}] $xe [expr {$yp1 + 8.2}] VDD c3
+    rect nwell [expr {$x0 - 1.0}] [expr {$yp1 - $hp1 - 1.0}] [expr {$xe + 0.6}] [expr {$yp1 + $hp1 + 2.0}]
+    row_tap n [expr {$x0 - 0.6}] $xe [expr {$yp1 + $hp1 + 1.2}] VDD c3
 
     # resistors beside the upper PMOS rows, capacitors at the right
     set xr [expr {$buffer_x0 + 114.0}]
-    set r [device rppd xr3 $xr $yp1 w 0.5 l 19 bar 0]
+    lassign $::buffer_passive(xr3) rw rl
+    set r [device rppd xr3 $xr $yp1 w $rw l $rl bar 0]
     drop [dict get $r R1] [dict get $chan(c3) DL]
     drop [dict get $r R2] [dict get $chan(c2u) DH]
     lappend taps(c3,DL) [lindex [dict get $r R1] 0]
     lappend taps(c2u,DH) [lindex [dict get $r R2] 0]
-    resistor_ring $xr $yp1 0.5 c2u
-    set r [device rppd xrz [expr {$xr + 8.0}] $yp1 w 2 l 16 bar 0]
+    resistor_ring $xr $yp1 $rw c2u
+    lassign $::buffer_passive(xrz) rw rl
+    set r [device rppd xrz [expr {$xr + 8.0}] $yp1 w $rw l $rl bar 0]
     set ycz [expr {[dict get $chan(c3) IB] - 0.8}]
     drop [dict get $r R1] $ycz
     drop [dict get $r R2] [dict get $chan(c2u) OUT]
     lappend taps(c2u,OUT) [lindex [dict get $r R2] 0]
-    resistor_ring [expr {$xr + 8.0}] $yp1 2.0 c2u
+    resistor_ring [expr {$xr + 8.0}] $yp1 $rw c2u
     set cz [list [lindex [dict get $r R1] 0]]
 
     # C_az: top plate on CAZ, bottom plate on VSS
-    set side 25.8
+    set side $::buffer_passive(xcaz)
     set xc [expr {$buffer_x0 + 149.0}]
     set yc [expr {$buffer_y0 + 30.0}]
     device cap_cmim xcaz $xc $yc w $side l $side
@@ -771,7 +826,7 @@ proc draw_buffer {} {
     lappend taps(c1l,VSS) [expr {$xt + 3.0}]
 
     # C_c in two units: top plate on CZ, bottom plate on X
-    set side 22.35
+    set side $::buffer_passive(xcc)
     foreach inst {xcca xccb} xc [list [expr {$buffer_x0 + 142.0}] [expr {$buffer_x0 + 168.0}]] {
         set yc [expr {$c3top + 15.0}]
         device cap_cmim $inst $xc $yc w $side l $side

@@ -1,14 +1,12 @@
 * dac_core: the four-capacitor serial charge-sharing DAC with its buffer, for AALMIC.
-* Ports: VDD VSS VREFP VREFN RB BO BOUT IB, then the switch lines (each X/XB pair from swdrv, X high
-* closes): RD0..RD3 (read Ci onto RB), WR0..WR3 (write Ci from BO), IN0..IN3 (INIT: C0, C2 to
-* VREFP; C1, C3 to VREFN), S01 S02 S03 S12 S13 S23 (pairwise share), AZ (buffer auto-zero).
 * Every switch is a bootstrapped NMOS (cell bsw): the DAC nodes span 0.15..0.47 V, where a plain
 * transmission gate at ss_cold does not conduct (review finding R4). The bootstraps of the read,
-* write and share switches draw their charge from BO, never from a capacitor (VR = BO): BO is
-* driven by the buffer to the level being read, written or shared.
-* Each switch has an NMOS dummy, source and drain on the capacitor, gate on XB: it turns on as
-* the switch turns off and takes back the channel charge that the switch leaves on the
-* capacitor; the widths are trimmed on inject's per-event figures (below, by switch).
+* write and share switches draw their charge from BO, which the buffer drives to the level being
+* read, written or shared.
+* There are no MOS dummies. The opening charge of the read, write and INIT switches is taken back
+* by a coupling from the switch's own ENB line to its capacitor node, drawn in the layout as
+* metal overlap (about 0.13, 0.82 and 0.71 fF); the extracted core carries it, so the netlist has
+* no C element for it, and no wire estimate.
 * The four capacitors and their switches are identical, so any role can sit on any capacitor.
 .subckt dac_core VDD VSS VREFP VREFN RB BO BOUT IB
 + RD0 RD0B RD1 RD1B RD2 RD2B RD3 RD3B WR0 WR0B WR1 WR1B WR2 WR2B WR3 WR3B

@@ -189,7 +189,7 @@ set mos_common {l 0.13 nf 1 guard 0 viagate 0}
 proc draw_bsw {name w {coupling 0} {coupled B}} {
     global mos_common boot_side out_dir
     load $name
-    set width 20.0
+    set width 20.8
     set height 33.6
 
     # tracks: below the NMOS row (drains and sources, the ports' side), above it (NMOS gates,
@@ -208,7 +208,7 @@ proc draw_bsw {name w {coupling 0} {coupled B}} {
 
     # risers and ports (x)
     array set rx {EN 0.3 ENB 0.9 G 1.5 N 2.1 Y 2.7 P 3.3
-                  A 16.6 VSS 17.2 B 17.8 VR 18.4 VL 19.0 VDD 19.6}
+                  A 16.6 VSS 17.2 B 17.8 VSS2 18.4 VL 19.0 VR 19.6 VDD 20.2}
 
     # NMOS row
     set n(MN1) [device sg13_lv_nmos mn1 1.2 $yn w 0.5 {*}$mos_common]
@@ -290,14 +290,15 @@ proc draw_bsw {name w {coupling 0} {coupled B}} {
         A   {16.6 {tb A}}
         VSS {17.2 {tb VSS}}
         B   {17.8 {tb B}}
-        VR  {18.4 {tb VR}}
+        VSS2 {18.4 {tb VSS}}
+        VR  {19.6 {tb VR}}
         VL  {19.0 {tb VL}}
-        VDD {19.6 {tm VDD tm VDDP}}
+        VDD {20.2 {tm VDD tm VDDP}}
     }
     if {[dict exists $tb VSSB]} {
         dict set risers VSS {17.2 {tb VSS tb VSSB}}
     } else {
-        dict set risers VR {18.4 {tb VR tb VR2}}
+        dict set risers VR {19.6 {tb VR tb VR2}}
     }
     foreach {net spec} $risers {
         lassign $spec x joins
@@ -312,11 +313,12 @@ proc draw_bsw {name w {coupling 0} {coupled B}} {
         if {$net in {EN ENB}} {set hi [expr {$height - 0.15}]}
         if {$net eq "N"} {set hi [expr {$ybot - 0.8}]}
         if {$net eq "P"} {set hi $yi}
-        if {$net in {A B VR VL VDD VSS}} {set lo 0.15}
+        if {$net in {A B VR VL VDD VSS VSS2}} {set lo 0.15}
         vwire metal4 $x $lo $hi
         foreach y $ys {via 3 $x $y}
         if {$net in {EN ENB}} {port_label $net metal4 $x [expr {$height - 0.15}]}
         if {$net in {A B VR VL VDD VSS}} {port_label $net metal4 $x 0.15}
+        if {$net eq "VSS2"} {port_label VSS metal4 $x 0.15}
     }
 
     # coupling from ENB to the switched capacitor's node (A or B): a metal4 plate on ENB over a
@@ -366,12 +368,18 @@ set centroid {
     {C1 C0 C3 C2}
     {C3 C2 C1 C0}
 }
-array set node_offset {C0 -4.5 C1 -1.5 C2 1.5 C3 4.5}
+# offset of each node's line under a row, rotated from row to row so that every node's drops
+# are equally long over the array
+set line_offsets {-4.5 -1.5 1.5 4.5}
+proc node_offset {node j} {
+    set k [expr {([lsearch {C0 C1 C2 C3} $node] + $j - 1) % 4}]
+    return [lindex $::line_offsets $k]
+}
 set shield_offsets {-6.0 -3.0 0.0 3.0 6.0}
 array set trunk_x {C0 141.0 VSSA 142.0 C1 143.0 VSSB 144.0 C2 145.0 VSSC 146.0 C3 147.0 VSS 148.0}
 
 proc draw_array {} {
-    global unit_side unit_pitch centroid node_offset shield_offsets trunk_x
+    global unit_side unit_pitch centroid shield_offsets trunk_x
     set half [expr {$unit_side / 2 + 0.6}]
     set gap_mid [expr {$unit_pitch / 2}]
     for {set i 0} {$i < 6} {incr i} {
@@ -391,7 +399,7 @@ proc draw_array {} {
                 set node [lindex $centroid [expr {$j - 1}] [expr {$i - 1}]]
                 rect metal5 [expr {$xt - 0.5}] [expr {$yi - 0.5}] [expr {$xt + 0.5}] [expr {$yi + 0.5}]
                 via 4 $xt $yi
-                set yl [expr {$yc + $node_offset($node)}]
+                set yl [expr {$yc + [node_offset $node $j]}]
                 vwire metal4 $xt $yi $yl
                 via 3 $xt $yl
             }
@@ -436,7 +444,7 @@ proc draw_array {} {
     for {set j 1} {$j <= 4} {incr j} {
         set yc [expr {11.5 + $unit_pitch * $j}]
         foreach node {C0 C1 C2 C3} {
-            set y [expr {$yc + $node_offset($node)}]
+            set y [expr {$yc + [node_offset $node $j]}]
             hwire metal3 $x0 $trunk_x(C3) $y
             lappend ys($node) $y
         }
@@ -454,7 +462,7 @@ proc draw_array {} {
 
 # ---- switch rows and the bus channel -----------------------------------------------------------------
 set row_x0    150.0
-set cell_w    20.0
+set cell_w    20.8
 set cell_h    33.6
 set row1_y    31.1
 set channel {BO2 RB BO VSS1 C0 VSS2 C1 VSS3 C2 VSS4 C3 VSS VREFN VREFP FB VDD}
@@ -489,7 +497,7 @@ set row2 {
     WR3 wr {WR3 WR3B} {BO C3 BO}
     FB  fb {AZB AZ}   {BO FB BO}
 }
-array set port_x {EN 0.3 ENB 0.9 A 16.6 VSS 17.2 B 17.8 VR 18.4 VL 19.0 VDD 19.6}
+array set port_x {EN 0.3 ENB 0.9 A 16.6 VSS 17.2 B 17.8 VSS2 18.4 VL 19.0 VR 19.6 VDD 20.2}
 
 # one row of switches; row 1 is turned by 180 degrees so that its ports face the channel
 proc draw_row {row y turned} {
@@ -507,8 +515,15 @@ proc draw_row {row y turned} {
         select clear
         lassign $nets a b vr
         set vss [expr {$turned ? "VSS1" : "VSS"}]
-        foreach {port net} [list A $a B $b VR $vr VL VREFN VDD VDD VSS $vss] {
+        # VSS2 runs through the whole channel beside B, as a shield, joined to both outer VSS tracks
+        set far [expr {$turned ? "VSS" : "VSS1"}]
+        foreach {port net} [list A $a B $b VR $vr VL VREFN VDD VDD VSS $vss VSS2 $far] {
             set ty [channel_y $net]
+            if {$port eq "VSS2"} {
+                set tx [expr {$turned ? $x0 + $cell_w - $port_x($port) : $x0 + $port_x($port)}]
+                via 3 $tx [channel_y $vss]
+                lappend taps $vss $tx
+            }
             if {$turned} {
                 set x [expr {$x0 + $cell_w - $port_x($port)}]
                 vwire metal4 $x [expr {$y + $cell_h - 0.15}] $ty
@@ -519,6 +534,7 @@ proc draw_row {row y turned} {
             via 3 $x $ty
             lappend taps $net $x
         }
+
         # switch lines leave at the outer edge, labelled on a stub of their own
         foreach port {EN ENB} line $lines {
             if {$turned} {
@@ -691,7 +707,7 @@ proc make_channel {name y0 nets} {
     return [expr {$y0 + 0.8 * ($k - 1)}]
 }
 
-set buffer_x0 368.0
+set buffer_x0 [expr {$row_x0 + 10 * $cell_w + 18.0}]
 set buffer_y0 56.5
 set riser_order {BO INP FB AZ AZB VAZ VSS VDD IB NB FX FD X DL OUT CAZ TAIL TAILA DH DX1 DX2}
 proc riser_x {net} {

@@ -193,8 +193,8 @@ proc draw_bsw {name w {coupling 0} {coupled B}} {
     set height 33.6
 
     # tracks: below the NMOS row (drains and sources, the ports' side), above it (NMOS gates,
-    # then PMOS drains and sources), above the PMOS row (PMOS gates); VSSB shields B from VR
-    # on a read switch B is RB, kept between BO lines (VR2, VR); elsewhere VSSB keeps B off VR
+    # then PMOS drains and sources), above the PMOS row (PMOS gates). On a read switch B is RB,
+    # kept between BO lines (VR2, VR); elsewhere VSSB keeps B off VR.
     if {$coupled eq "A"} {
         set tb {A 0.8 VSS 1.4 VR2 2.0 B 2.6 VR 3.2 VL 3.8 NC 4.4 N 5.0 Y 5.6 G 6.2}
     } else {
@@ -617,12 +617,11 @@ proc draw_top {} {
 }
 
 # ---- buffer -----------------------------------------------------------------------------------------
-# Rows of devices between metal3 channels: drains and sources drop to the channel below a row,
-# gates rise to the channel above it. Nets that meet in several channels are joined by metal4
-# risers at the left of the block, except the booster nodes GX and GD, whose risers sit beside
-# their devices to keep those nodes small.
+# Rows of devices between metal3 channels, drains and sources on one side of a row and gates on
+# the other. Nets that meet in several channels are joined by metal4 risers at the left of the
+# block; the booster nodes GX and GD stay in one channel.
 
-# a row of MOS devices from x0; items: inst kind finger_w l fingers {D G S}, or "gap" width
+# a row of MOS devices from x0; items: inst kind {D G S} (sizes from buffer_size), or gap width
 proc mos_row {x0 y items below above {gates_down 0}} {
     global chan taps
     # with gates_down, drains and sources rise to the channel "above" and gates drop to "below"

@@ -438,14 +438,17 @@ proc draw_array {} {
         }
     }
 
-    # node lines and VSS lines under the inner rows, trunks at the right
+    # node lines and VSS lines under the inner rows, trunks at the right. A node line starts at
+    # its unit's drop; each node has one unit in every column, so the lines add up to the same
+    # length for all four nodes.
     set x0 [expr {11.5 + $unit_pitch - 6.0}]
     set ys(VSS) {}
     for {set j 1} {$j <= 4} {incr j} {
         set yc [expr {11.5 + $unit_pitch * $j}]
-        foreach node {C0 C1 C2 C3} {
+        for {set i 1} {$i <= 4} {incr i} {
+            set node [lindex $centroid [expr {$j - 1}] [expr {$i - 1}]]
             set y [expr {$yc + [node_offset $node $j]}]
-            hwire metal3 $x0 $trunk_x(C3) $y
+            hwire metal3 [expr {11.5 + $unit_pitch * $i - 5.0}] $trunk_x(C3) $y
             lappend ys($node) $y
         }
         foreach off $shield_offsets {

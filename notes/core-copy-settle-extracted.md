@@ -21,6 +21,30 @@ capacitors of some nets from the same run's netlist (ngspice, ss_cold, one run e
 FX and FD carry 130 to 150 fF, half of it the 16-finger input cascode's own drain and source
 strips; GX and GD, driven by 1 uA, recover slowly from the kick of a full-scale copy.
 
+**Second round.** A revised buffer, not yet in cells/buffer.spice (boosters at 3 uA, NB
+reference at four units, mirror cascodes 32 um, bias flattened over the corners), drawn by
+changing eight lines of the layout's size table (DRC and LVS clean), with a copy deck that drives
+the switches through swdrv lines: tt 0.06, ss_cold 2.21, ff_hot 0.82 LSB on the extracted core;
+ss_cold 0.14 LSB on the schematic. That deck first closed the sample switches at t = 0, and on
+the extracted core the bootstraps then never charged (C0 stayed at 0.10 V); closing them at 2 ns
+fixed it. Deleting wiring from the ss_cold netlist:
+
+| wiring removed | settle error (LSB) |
+|---|---|
+| none | 2.21 |
+| all wiring | 0.06 |
+| the DAC nodes C0 to C3 | 1.02 |
+| the DAC nodes, BO, RB, FB and the references | 1.22 |
+| VREFN, VREFP | 1.96 |
+| GX, GD | 2.20 |
+| FX, FD, DX1, DX2 | 2.26 |
+| BO, FB, RB | 2.31 |
+| X, DL, DH, CZ, BOUT, A3, A4 | 2.95 |
+| every buffer-internal net | 3.13 |
+
+The buffer's own wiring no longer limits; the DAC nodes' wiring (160 to 167 fF each, with 2 to
+2.6 fF between nodes) costs about 1.2 LSB.
+
 **Fix.** Open. The layout keeps GX and GD in one channel (6.3 and 6.6 fF) and puts the NMOS and
 input rows' drains and sources in one channel (FX from 170 to 130 fF). The rest needs the
 buffer to tolerate its wiring: more booster current or a clamp on GX and GD, and a cascode with

@@ -42,8 +42,9 @@ fixed it. Deleting wiring from the ss_cold netlist:
 | X, DL, DH, CZ, BOUT, A3, A4 | 2.95 |
 | every buffer-internal net | 3.13 |
 
-The buffer's own wiring no longer limits; the DAC nodes' wiring (160 to 167 fF each, with 2 to
-2.6 fF between nodes) costs about 1.2 LSB.
+The buffer's own wiring no longer limits; the DAC nodes' wiring (174 to 181 fF each in that run,
+with 2 to 2.7 fF between nodes) costs about 1.2 LSB. Starting each node line under the array at
+its own unit brought the nodes to 159 to 167 fF and ss_cold to 2.12 LSB.
 
 **Fix.** Open. The layout keeps GX and GD in one channel (6.3 and 6.6 fF) and puts the NMOS and
 input rows' drains and sources in one channel (FX from 170 to 130 fF). The rest needs the

@@ -4,8 +4,8 @@
 
 # ---- sizes ---------------------------------------------------------------------------------------
 # switch kind     main w (um)  coupling from ENB to the capacitor node (fF, 0 = none)
-array set switch_w        {rd 0.15  wr 1.0   in 0.8   sh 0.3   fb 1.0}
-array set switch_coupling {rd 0.126 wr 0.816 in 0.707 sh 0     fb 0}
+array set switch_w        {rd 0.3   wr 1.0   in 0.8   sh 0.3   fb 1.0}
+array set switch_coupling {rd 0.25  wr 0.816 in 0.707 sh 0     fb 0}
 
 # buffer device  finger w (um), l (um), fingers (the input pair is drawn as two halves each)
 array set buffer_size {

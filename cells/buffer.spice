@@ -93,13 +93,11 @@ XP6  OUT  X    VDD  VDD  sg13_lv_pmos w=96u l=0.3u ng=8 as=32.6p ad=32.6p ps=193
 * Output sink: 30 x the reference, L = 2 um in weak inversion, for drain headroom at OUT = 0.15 V
 * (at ff_hot, 85 C, 0.15 V is only about 5 kT/q: the loop gain is lowest there).
 XNO  OUT  NB   VSS  VSS  sg13_lv_nmos w=180u l=2u ng=18 as=61.2p ad=61.2p ps=361u pd=361u
-* Miller capacitor 1.5 pF in two cap_cmim units of 22.35 um (a unit is at most 30 um). Nulling
-* resistor 8 squares of P+ poly (~2.1 kOhm): about four times 1/gm2 in fast mode, which puts the
-* zero in the left half-plane near p2 (phase margin at ss_cold, fast, copy load: 61 deg with
-* 0.7 kOhm, ~80 deg with this).
+* Miller capacitor 1.5 pF (cap_cmim 31.6 um square). Nulling resistor 8 squares of P+ poly
+* (~2.1 kOhm): about four times 1/gm2 in fast mode, which puts the zero in the left half-plane
+* near p2 (phase margin at ss_cold, fast, copy load: 61 deg with 0.7 kOhm, ~80 deg with this).
 XRZ  OUT  CZ   VSS  rppd w=2e-6 l=16e-6 b=0
-XCCA CZ   X    cap_cmim w=22.35e-6 l=22.35e-6
-XCCB CZ   X    cap_cmim w=22.35e-6 l=22.35e-6
+XCC  CZ   X    cap_cmim w=31.6e-6 l=31.6e-6
 
 * ---- auto-zero -----------------------------------------------------------------------------
 * OUT onto C_az while AZ is high (the level is VREFN, so an NMOS switch passes it); a half-size

@@ -11,7 +11,6 @@
 + RD0 RD0B RD1 RD1B RD2 RD2B RD3 RD3B WR0 WR0B WR1 WR1B WR2 WR2B WR3 WR3B
 + IN0 IN0B IN1 IN1B IN2 IN2B IN3 IN3B
 + S01 S01B S02 S02B S03 S03B S12 S12B S13 S13B S23 S23B AZ AZB
-+ kread=0.25f kwrite=0.816f kinit=0.707f
 
 * ---- capacitors: 2 pF cap_cmim (36.5 um square at 1.5 fF/um2); top plate on the DAC node,
 * bottom plate (the one with the larger parasitic to substrate) on VSS. 2 pF keeps the DAC's kT/C
@@ -25,9 +24,11 @@ XC3 C3 VSS cap_cmim w=36.5e-6 l=36.5e-6
 * No MOS dummies: a plain dummy's channel charge falls as the level rises, while the bootstrapped
 * main device's stays nearly constant. Each switch's opening charge is cancelled instead by a small
 * capacitor from its own ENB line, which rises as it opens, to the capacitor node. These are metal
-* overlap in the layout, trimmed on inject at tt (kread, kwrite, kinit).
-* A read's own coupling cancels over its closing and opening, so kread trims the share: W is read
-* through every share, and its read switch's charge reaches F through the share switch.
+* overlap in the layout (read 0.25 fF, write 0.816 fF, INIT 0.707 fF, trimmed on inject at tt);
+* the extracted core carries them, so this netlist has no C element for them.
+* A read's own coupling cancels over its closing and opening, so the read coupling trims the
+* share: W is read through every share, and its read switch's charge reaches F through the share
+* switch.
 
 * read: Cx onto RB. 0.3 um rather than the minimum: at 0.15 and 0.22 um a read across 0.3 V had
 * not settled at ss_cold in fast mode (notes: minimum read switches left reads unsettled).
@@ -35,30 +36,18 @@ XRD0 VDD VSS VREFN BO C0 RB RD0 RD0B bsw w=0.3u
 XRD1 VDD VSS VREFN BO C1 RB RD1 RD1B bsw w=0.3u
 XRD2 VDD VSS VREFN BO C2 RB RD2 RD2B bsw w=0.3u
 XRD3 VDD VSS VREFN BO C3 RB RD3 RD3B bsw w=0.3u
-CKRD0 RD0B C0 {kread}
-CKRD1 RD1B C1 {kread}
-CKRD2 RD2B C2 {kread}
-CKRD3 RD3B C3 {kread}
 
 * write: BO onto Cx
 XWR0 VDD VSS VREFN BO BO C0 WR0 WR0B bsw w=1u
 XWR1 VDD VSS VREFN BO BO C1 WR1 WR1B bsw w=1u
 XWR2 VDD VSS VREFN BO BO C2 WR2 WR2B bsw w=1u
 XWR3 VDD VSS VREFN BO BO C3 WR3 WR3B bsw w=1u
-CKWR0 WR0B C0 {kwrite}
-CKWR1 WR1B C1 {kwrite}
-CKWR2 WR2B C2 {kwrite}
-CKWR3 WR3B C3 {kwrite}
 
 * INIT: C0, C2 to VREFP, C1, C3 to VREFN; the bootstrap draws from the reference
 XIN0 VDD VSS VREFN VREFP VREFP C0 IN0 IN0B bsw w=0.8u
 XIN1 VDD VSS VREFN VREFN VREFN C1 IN1 IN1B bsw w=0.8u
 XIN2 VDD VSS VREFN VREFP VREFP C2 IN2 IN2B bsw w=0.8u
 XIN3 VDD VSS VREFN VREFN VREFN C3 IN3 IN3B bsw w=0.8u
-CKIN0 IN0B C0 {kinit}
-CKIN1 IN1B C1 {kinit}
-CKIN2 IN2B C2 {kinit}
-CKIN3 IN3B C3 {kinit}
 
 * pairwise share: six, so no floating bus lies between the capacitors
 XS01 VDD VSS VREFN BO C0 C1 S01 S01B bsw w=0.3u
@@ -76,17 +65,4 @@ XBUF VDD VSS IB RB FB BOUT AZ AZB VREFN buffer
 * FB closes on BO except during auto-zero (EN = AZB)
 XFB VDD VSS VREFN BO BO FB AZB AZ bsw w=1u
 
-* ---- estimated wire loads until the core is drawn --------------------------------------------
-* RB: 50 um of Metal2 between the read switches and the buffer gate, with a BO-driven shield on
-* both sides and Metal1/Metal3 planes tied to BO: 25 fF from RB to the shield (BO), 0.5 fF to
-* fixed nodes where the shield opens at the switches.
-CRBS RB BO 25f
-CRBF RB VSS 0.5f
-* the shield itself and BO's routing to the four write switches and the comparator: 60 fF
-CBO BO VSS 60f
-* each capacitor node's routing to its seven switches: 8 fF
-CW0 C0 VSS 8f
-CW1 C1 VSS 8f
-CW2 C2 VSS 8f
-CW3 C3 VSS 8f
 .ends dac_core

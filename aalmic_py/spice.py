@@ -63,6 +63,22 @@ def bench_body(name):
     return "\n".join(out) + "\n"
 
 
+def command_bench_env(bench):
+    """(header text, netlist, folder, fast 0 or 1) of a command bench run by signoff, with its
+    .spiceinit written in the folder; SystemExit naming the bench when a variable is unset or the
+    mode is not 0 or 1."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    fast = {"0": 0, "0.0": 0, "1": 1, "1.0": 1}.get(os.environ.get("SIGNOFF_FAST"))
+    if not (header and netlist and folder) or fast is None:
+        raise SystemExit("%s: run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR "
+                         "and SIGNOFF_FAST (0 or 1)" % bench)
+    write_spiceinit(folder)
+    with open(header) as f:
+        return f.read(), netlist, folder, fast
+
+
 def figure(text, name):
     """The one value printed as `name = number` in a run's output; RuntimeError otherwise."""
     found = re.findall(r"^%s\s*=\s*(\S+)" % re.escape(name), text, re.M)

@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from aalmic_py.spice import bench_body, cell_includes, run_ngspice, write_spiceinit  # noqa: E402
+from aalmic_py.spice import bench_body, cell_includes, command_bench_env, run_ngspice  # noqa: E402
 
 VREFN = 0.15
 VREFP = 0.45
@@ -60,18 +60,8 @@ def deck(header_text, netlist, fast):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    fast = os.environ.get("SIGNOFF_FAST")
-    if fast in ("0.0", "1.0"):
-        fast = fast[0]
-    if not (header and netlist and folder) or fast not in ("0", "1"):
-        sys.exit("cmp_path: run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR "
-                 "and SIGNOFF_FAST (0 or 1)")
-    write_spiceinit(folder)
-    with open(header) as f:
-        out = run_ngspice(deck(f.read(), netlist, fast == "1"), folder, "cmp_path")
+    header_text, netlist, folder, fast = command_bench_env("cmp_path")
+    out = run_ngspice(deck(header_text, netlist, fast == 1), folder, "cmp_path")
     lines = [ln for ln in out.splitlines() if ln.startswith(("vos_mv", "step", "error"))]
     print("\n".join(lines))
     if any(ln.startswith("error") for ln in lines) or not any(

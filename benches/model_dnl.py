@@ -23,27 +23,16 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from aalmic_py.blockparams import copy_table, inject_params, with_bound  # noqa: E402
 from aalmic_py.model import Params, code_density  # noqa: E402
-from aalmic_py.spice import write_spiceinit  # noqa: E402
+from aalmic_py.spice import command_bench_env  # noqa: E402
 
 E_COPY_LSB = 0.3
 CAP_ERR = (1.5e-4, -1.5e-4, 1.5e-4, -1.5e-4)
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    fast = os.environ.get("SIGNOFF_FAST")
-    if fast in ("0.0", "1.0"):
-        fast = fast[0]
-    if not (header and netlist and folder) or fast not in ("0", "1"):
-        sys.exit("model_dnl: run by signoff with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR "
-                 "and SIGNOFF_FAST (0 or 1)")
-    write_spiceinit(folder)
-    with open(header) as f:
-        header_text = f.read()
-    bp = inject_params(header_text, netlist, folder, int(fast))
-    copy = copy_table(header_text, netlist, folder, int(fast))
+    header_text, netlist, folder, fast = command_bench_env("model_dnl")
+    bp = inject_params(header_text, netlist, folder, fast)
+    copy = copy_table(header_text, netlist, folder, fast)
     lsb = 0.3 / 1024
     worst = None
     for sign, e_copy in zip((1, -1), with_bound(copy, E_COPY_LSB * lsb)):

@@ -38,3 +38,23 @@ def test_deck_without_its_hooks_fails(monkeypatch):
     monkeypatch.setattr(cmp_path, "bench_body", lambda name: "* no hooks\n")
     with pytest.raises(RuntimeError):
         cmp_path.deck("", __file__, True)
+
+
+def test_command_bench_env(monkeypatch, tmp_path):
+    from aalmic_py.spice import command_bench_env
+    header = tmp_path / "h.spice"
+    header.write_text(".param vdd=1.2\n")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for given, want in (("0", 0), ("1.0", 1)):
+        monkeypatch.setenv("SIGNOFF_FAST", given)
+        assert command_bench_env("x")[3] == want
+    monkeypatch.setenv("SIGNOFF_FAST", "2")
+    with pytest.raises(SystemExit):
+        command_bench_env("x")
+    monkeypatch.delenv("SIGNOFF_DIR")
+    monkeypatch.setenv("SIGNOFF_FAST", "1")
+    with pytest.raises(SystemExit):
+        command_bench_env("x")

@@ -92,7 +92,34 @@ running conversion without EOC and spends one 32-clock slot in the sample state.
 
 ## 7. Injection per event
 
-@@INJECT
+Charge injection is the design's known weakness: every charge a switch leaves on a held
+capacitor moves every later trial of a code path. The first table gives what one event leaves on
+a 2 pF capacitor at 0.15 V and 0.45 V, from `signoff sim signoff/aalmic.toml inject` on the
+schematic with the coupling capacitors as trimmed (2026-12-23), in uV.
+
+| event | tt fast | tt LP | ss_cold fast | ss_cold LP | ff_hot fast | ff_hot LP |
+|---|---|---|---|---|---|---|
+| read | -0.3 / -0.3 | +5.3 / +3.7 | -8.2 / -1.7 | +5.8 / -0.1 | +2.9 / +4.0 | +46.8 / +18.1 |
+| write | +45.7 / -43.9 | +46.0 / -46.2 | +76.8 / -8.1 | +76.7 / +0.2 | +6.3 / -124.3 | -17.5 / -123.6 |
+| share | -6.9 / +4.7 | -3.0 / +7.9 | -11.1 / +0.9 | -10.5 / -0.4 | +4.1 / +15.2 | +43.9 / +19.1 |
+| k_read up / down (1e-3) | 1.33 / 1.60 | 0.77 / 1.18 | 1.41 / 1.64 | 0.75 / 0.97 | 1.38 / 1.79 | 0.79 / 1.38 |
+| INIT error (LSB) | 0.06 | 0.07 | 0.23 | 0.24 | 0.31 | 0.25 |
+| droop, worst DAC node, 30 clocks | 1.4 | 20 | 0 | 0.1 | 97 | 270 |
+| droop of C_az, 30 clocks | 17 | 133 | 0.1 | 17 | 102 | 1302 |
+
+On the extracted core the same bench gives the following (`signoff sim signoff/aalmic.toml
+inject`, 2026-12-24). The drawn read bus carries about 9 fF to fixed nodes, three times the
+schematic's, and the drawn couplings leave the write about +0.3 mV: the couplings were trimmed on
+the schematic and not yet on the extracted core.
+
+| event | ss_cold fast | ff_hot LP |
+|---|---|---|
+| read | +28 / -11 | +40.8 / +15.2 |
+| write | +291.1 / +277.5 | +335.9 / +163.4 |
+| share | +2.5 / +7.1 | +50.1 / +28.0 |
+| k_read up / down (1e-3) | 4.43 / 4.70 | 4.07 / 4.64 |
+| INIT error (LSB) | 0.33 | 0.48 |
+| droop, worst DAC node / C_az, 30 clocks | 5.1 / 19.3 | 234.7 / 1396.7 |
 
 ## 8. Supply current
 
@@ -100,7 +127,22 @@ running conversion without EOC and spends one 32-clock slot in the sample state.
 
 ## 9. Layout
 
-@@LAYOUT
+The DAC core with its buffer is drawn by one Magic Tcl script (layout/dac_core.tcl) on the
+kit's device generators; `make layout` writes build/gds/dac_core.gds in about 3 s. Each 2 pF
+capacitor is four units of 18.25 um square; the 16 units sit common-centroid in a 6 x 6 array
+whose outer ring is dummy units on VSS. The switches sit along one shielded bus channel, the read
+bus runs between BO lines, and the buffer's input pair is interleaved ABBA. Figures from
+`signoff run signoff/dac_core.toml` (2026-12-24) are listed below.
+
+| item | figure |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS | 247 devices and 46 ports match |
+| extracted wiring capacitance | 2963 fF |
+| area, bounding box (dac_core.area_um2) | 103,870 um2 |
+| planted fault, one capacitor unit off its node | caught by LVS |
+
+![DAC core layout](img/dac_core_layout.png)
 
 ## 10. Curves
 
@@ -108,4 +150,15 @@ running conversion without EOC and spends one 32-clock slot in the sample state.
 
 ## 11. Known weaknesses
 
-@@WEAK
+- Read disturb. The read bus of the drawn core carries about 9 fF to fixed nodes against a 1 fF
+  budget, so a read moves the read capacitor by about 4.5e-3 of the step on RB (about 2.3 LSB of
+  DNL over a code path). The schematic's 1.4e-3 to 1.8e-3 already missed the 0.5e-3 line.
+- The couplings that replace the dummies were trimmed on the schematic. On the extracted core the
+  write leaves about +0.3 mV, and on the schematic the write residue still moves by 90 to 125 uV
+  across the range.
+- The comparator's offset on the code path at ff_hot in low-power mode is 1.19 mV: its top plate
+  drifts while it holds for 20 us at 85 C.
+- The buffer's copy error over mismatch at ss_cold grows with level (3.25 LSB |mean| + 3 sigma at
+  the most positive), and its tail runs out of headroom at 0.45 V there.
+- The copy settles to 2.06 LSB at ss_cold on the extracted core, against 0.5.
+- Hold droop of C_az at ff_hot in low-power mode is 1.3 to 1.4 mV a conversion, against 0.3 mV.

@@ -24,14 +24,14 @@ before any circuit.
    * - R1 (high)
      - read disturb: K moves by (Cp/C)(X - K) when read onto a read bus left at X
      - `inject` (read_uv: C0 read across a 0.15 V step on RB); `model_dnl` extracts k_read = Cp/C from it and carries it (model_dnl_max/min, model_missing_codes); `adc_tt`, `adc_corner` (the codes carry it)
-     - second buffer (cascoded input pair): 1.2 to 1.6 fF at the buffer's input (AC run), k_read about 1.5e-3 in all (3 fF with the read switches and wiring) from inject; model DNL still over its limit: signoff/pending
+     - open: k_read 0.75e-3 to 1.79e-3 on the schematic and 4.4e-3 to 4.7e-3 on the extracted core (about 9 fF on RB), against 0.5e-3 (L2, signoff/pending)
    * - R2 (high)
      - share skew from a floating share bus
      - dac_core has six pairwise share switches, no bus; `inject` (share_uv)
-     - built; share_uv still carries the read disturb of W
+     - built; inject's share figure is taken with RB already at W's level
    * - R3 (high)
      - constant injection is not an offset in this DAC
-     - `inject` over a whole bit (copy, share, read, each alone); the model carries q_read, q_share, q_copy from it (`model_dnl`, `model_agree` in `adc_corner`); a dummy on every DAC switch, trimmed on inject's figures
+     - `inject` prints each event's residue at both ends of the range; the model carries them as tables against level (`model_dnl`, `model_agree` in `adc_corner`); every switch's charge cancelled by a coupling from its ENB line, trimmed on inject at tt
      - built; the model's DNL rows are in signoff/pending with their figures
    * - R4 (high)
      - switches stop conducting near VREFP at ss_cold
@@ -40,31 +40,31 @@ before any circuit.
    * - R5 (high)
      - hold leakage at ff_hot in low-power mode
      - `inject` prints droop_uv over 30 clocks at every corner and mode; `adc_corner` ff_hot fast=0
-     - open: 1.17 mV droop at ff_hot LP (CI run) and adc_corner_inl 12.4 LSB there; the 3 pA line is not met by short-channel switches with VGS = -0.15 V (notes/bootstrap-leak-vgs0.md)
+     - DAC nodes 270 uV a low-power conversion at ff_hot on the schematic, 235 uV extracted (L3's 0.3 mV line met); C_az 1.3 to 1.4 mV, open (signoff/pending via the buffer)
    * - R6 (high)
      - comparator top plate below ground on the first copy
      - Cs bottom plate open during copy (SEL and SMP both open; doc/interface.md); `cmp_offset` runs the real phase order; `adc_*` decks
-     - held: cmp_offset met at every corner and mode (0.17 to 0.55 mV, CI run)
+     - held for the copy; on the code path the top plate still drifts at ff_hot low-power (L4, cmp_path_offset 1.19 mV, signoff/pending)
    * - R7 (high)
      - buffer input pair out of headroom at 0.45 V, ss_cold
      - `buf_ac` and `copy` at 0.15 and 0.45 V at ss_cold
-     - buf_pm and buf_gain met at ss_cold; copy_settle missed there (1.11 LSB): signoff/pending
+     - schematic: copy_settle 0.125 LSB at ss_cold; the copy error over mismatch rises at 0.45 V (copy_offset rows, signoff/pending)
    * - R8 (high)
      - buffer sized by bandwidth, not settling
      - `copy` (copy_settle row), `buf_ac` (buf_pm, buf_bw)
-     - open: crossover about 17 MHz at ss_cold against 27, copy_settle 1.11 LSB there (CI run)
+     - schematic: crossover 23.6 MHz on the copy load at ss_cold, copy_settle met at the three corners; extracted: 2.06 LSB at ss_cold (signoff/pending)
    * - R9 (medium)
      - noise misses the 56 dB stretch
      - not yet: `model_sndr` (the model has the noise terms; the buffer's and the comparator's .noise benches are not robust at every corner yet)
-     - comparator .noise estimate 84 to 130 uV against its 50 uV line: signoff/pending
+     - not built: signoff/pending (model_sndr)
    * - R10 (high)
      - invalid code after a mode change or reset
      - `logic` bench (rows logic_failures, logic_reset_unknown): the sequencer's Icarus benches on the RTL and the synthesised netlist, mode change and reset mid-conversion, FAST loaded in reset, no x/z after reset; planted fault seq_frees_kept_bound; `startup`
      - built
    * - R11 (low)
      - CI run time
-     - `.ci/run` prints its wall time
-     - over the 200 CPU-minute line: the whole-ADC benches at T/300 dominate (notes/adc-tt-run-time.md); signoff/pending
+     - `.ci/run` prints its wall time, CPU time and each bench's run time
+     - see L8
 
 2. Second review of the plan
 ----------------------------
@@ -81,12 +81,12 @@ The second review read the plan against the model's rows.
      - state
    * - S1 (high)
      - the model's DNL rows use a mismatch-free buffer: a copy error that changes with level (the buffer is nulled at 0.15 V only) gives zero-width codes
-     - rows copy_offset_max / copy_offset_min (copies at 0.15, 0.25, 0.35, 0.45 V after auto-zero; |mean| + 3 sigma of 30 mismatch samples at ss_cold within +-0.3 LSB); `model_dnl` runs the model with the copy error at that bound, with either sign, and keeps the worse
-     - held for the design: the first buffer gave +0.16 / -0.28 LSB, the cascoded one +1.09 / -0.51 LSB (CI run), over the rows' 0.3 LSB: signoff/pending, notes/copy-offset-cascoded-pair.md
+     - rows copy_offset_max / copy_offset_min (copies at 0.15, 0.25, 0.35, 0.45 V after auto-zero; |mean| + 3 sigma of 30 mismatch samples at ss_cold within +-0.3 LSB); `model_dnl` runs the model with the copy error against level from copy_offset (nominal devices) moved by that bound, with either sign, and keeps the worse
+     - open: with the flat bias current, 3.25 / 0.67 LSB on 22 of 30 samples at ss_cold, 8 samples failing their operating point at 0.45 V (schematic, notes/copy-offset-mismatch-flat-bias.md); signoff/pending
    * - S2 (medium)
      - `buf_ac` can miss the pole of the read switch's resistance with the BO-driven shield's and input pair's capacitance
-     - `buf_ac` (row buf_pm) feeds RB from a 2 pF capacitor through the real bootstrapped read switch, with the shield, and breaks the loop at the buffer's output, ahead of the FB and shield paths (Tian's injection); the bench builds its own copy of dac_core's read path and loads, which does not follow later edits of dac_core by itself
-     - fixed in the bench: buf_pm 56.6 to 75.6 deg with it (CI run)
+     - `buf_ac` (row buf_pm) feeds RB from a 2 pF capacitor through the real bootstrapped read switch, with the shield, and breaks the loop at the buffer's output, ahead of the FB and shield paths (Tian's injection); the bench now instantiates dac_core itself and opens the loop at its BOUT port (L9)
+     - fixed in the bench: buf_pm 55.8 deg worst (ff_hot low-power, schematic)
 
 3. Review of the first landed circuit
 -------------------------------------
@@ -139,8 +139,14 @@ the reason for none, and what guards it now.
        low-power): missed, signoff/pending.
    * - L5 (high)
      - The bias current's spread works against the buffer at both ends.
-     - BFIX
-     - `copy` (copy_settle), `buf_ac` (buf_gain, buf_pm), `supply`. BSTATE
+     - The buffer's bias is a threshold reference summed with the core's PTAT current, flat within
+       3% over the corners (IBUF 5.00 / 5.16 / 4.99 uA at ss_cold / tt / ff_hot, fast, against
+       2.74 / 4.81 / 7.39); boosters at 3 uA, the NB reference at four units and wider mirror
+       cascodes for the loop gain at ff_hot.
+     - `copy` (copy_settle), `buf_ac` (buf_gain, buf_pm), `supply`. Schematic: copy_settle 0.125 / 0.115 / 0.304 LSB (ss_cold / tt / ff_hot),
+       buf_gain 78.5 dB worst (ff_hot fast), buf_pm 55.8 deg worst (ff_hot low-power). Extracted:
+       copy_settle 2.06 LSB at ss_cold (signoff/pending). The flat current made the copy error
+       over mismatch worse at 0.45 V (copy_offset rows, signoff/pending).
    * - L6 (high)
      - inject starts with its INIT switches closed at t = 0.
      - inject starts from a previous conversion's state, switches open, then a real sample phase
@@ -164,7 +170,11 @@ the reason for none, and what guards it now.
      - `.ci/run`. CISTATE
    * - L9 (medium)
      - Benches differ from the circuit they stand for.
-     - inject instantiates dac_core, the real comparator on BO and swdrv lines. BENCHFIX
+     - inject instantiates dac_core, the real comparator on BO and swdrv lines;
+       copy, copy_offset and buf_ac drive dac_core through swdrv lines, and buf_ac opens the loop
+       at its BOUT port; startup loads the bias with the buffer's and the comparator's own IB
+       pins; cmp_path steps BO along a real code path; every bench of the ADC runs on the
+       extracted core.
      - The benches themselves.
    * - L10 (low)
      - Documents disagree with the runs.

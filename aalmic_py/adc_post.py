@@ -132,7 +132,13 @@ def main(bench, folder):
     if bench == "adc_corner":
         vins = np.array([v for v, _ in pairs])
         codes = np.array([c for _, c in pairs])
-        model = model_codes(folder, vins)
+        # A model that can't run leaves model_diff_lsb unprinted, so its row fails with no value,
+        # while the transistor figures above stand.
+        try:
+            model = model_codes(folder, vins)
+        except (RuntimeError, ValueError, OSError) as e:
+            print(f"# model not run: {e}")
+            return
         for v, c, mc in zip(vins, codes, model):
             print(f"# vin {v:.5f} V  transistors {c:4d}  model {mc:4d}")
         print(f"model_diff_lsb = {int(np.max(np.abs(model - codes)))}")

@@ -91,6 +91,19 @@ def model_params(p):
     return out
 
 
+def flat_probes(deck, netlist_text):
+    """The deck with probes of nodes inside a subcircuit's subcircuit, v(xtop.xsub.node), written
+    as v(xtop.xsub_node) where the netlist holds that flattened node (an extracted layout is flat,
+    with x1/n named x1_n); other probes are left as they are."""
+    def flat(m):
+        top, inner = m.group(1), m.group(2)
+        name = inner.replace(".", "_")
+        if re.search(r"(?<![\w.])%s(?![\w.])" % re.escape(name), netlist_text, re.I):
+            return "v(%s.%s)" % (top, name)
+        return m.group(0)
+    return re.sub(r"v\((\w+)\.(\w+(?:\.\w+)+)\)", flat, deck)
+
+
 def inject_params(header_text, netlist, folder, fast, name="model_inject", ends=False):
     """Run the inject deck with the given header text (models, .temp, .param vdd) and netlist
     (a SPICE file of cells), in folder; return the model's parameters as a dict, or with ends
@@ -99,7 +112,9 @@ def inject_params(header_text, netlist, folder, fast, name="model_inject", ends=
     deck += header_text
     deck += ".param fast=%d\n.include %s\n%s\n" % (fast, os.path.abspath(netlist),
                                                   cell_includes(netlist))
-    deck += ".option reltol=1e-4 method=gear\n" + bench_body("inject.sp")
+    with open(netlist) as f:
+        body = flat_probes(bench_body("inject.sp"), f.read())
+    deck += ".option reltol=1e-4 method=gear\n" + body
     p = params_from_output(run_ngspice(deck, folder, name))
     return p if ends else model_params(p)
 

@@ -135,3 +135,12 @@ def test_model_params_are_tables_through_the_ends():
     assert m["k_read"] == pytest.approx(1.2e-3)
     from aalmic_py.model import at_level
     assert at_level(m["q_copy"], 0.30) == pytest.approx(20e-6)
+
+
+def test_flat_probes_follow_an_extracted_netlist():
+    from aalmic_py.blockparams import flat_probes
+    deck = "meas tran a find v(xdac.xbuf.caz) at=1n\nmeas tran b find v(xdac.c0) at=1n\n"
+    flat = flat_probes(deck, "M1 xbuf_caz g s b nmos\nC1 c0 0 1f\n")
+    assert "v(xdac.xbuf_caz)" in flat and "v(xdac.c0)" in flat
+    # a hierarchical netlist keeps the probe as written
+    assert flat_probes(deck, "XBUF a b buffer\n.subckt buffer p q\nC1 caz 0 1f\n") == deck

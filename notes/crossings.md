@@ -16,7 +16,8 @@ startup with the schematic DAC core before the layout was merged.
 | buf_ac, pm_deg / gain_db | 73.3 / 82.6 | 64.7 / 78.5 | 71.7 / 91.9 | not run | not run |
 | startup, t_start_us (10) | 0.007 | 0 | 0 | 0 | 0 |
 
-swdrv has no resistor or capacitor device, so its res/cap runs repeat its corner figures.
+swdrv has no resistor or capacitor device, so its res/cap runs repeat its corner figures. The
+DAC core's own bench, inject, was not run at the crossings.
 
 **Failed:** swdrv's gap at ss, 1.08 V, 85 C (2.70 ns): the delay that sets the gap slows with
 temperature at low supply, and at ff, 1.32 V, -40 C the same line leaves 1.01 ns, so the range

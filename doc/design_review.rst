@@ -167,7 +167,9 @@ the reason for none, and what guards it now.
      - Whole-ADC benches at T/50 and reltol 1e-3 in fast mode, T/100 and 3e-4 in low-power mode
        (notes/whole-adc-step.md); cmp_offset at T/150 with a 6-step bisection; CI prints each
        bench's run time (one thread a run, so CPU time) and its own wall and CPU time.
-     - `.ci/run`. CISTATE
+     - `.ci/run`. The CI run of 2026-12-24 took 3555 s wall on 8 cores and about 413
+       CPU-minutes; adc_tt (34.1 min) and adc_corner (29.1 min) on the extracted core are over
+       the 15-minute line: open (signoff/pending, ci_time).
    * - L9 (medium)
      - Benches differ from the circuit they stand for.
      - inject instantiates dac_core, the real comparator on BO and swdrv lines;

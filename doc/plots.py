@@ -42,7 +42,7 @@ def startup():
     ax.set_ylim(1e-3, 20)
     ax.grid(True, alpha=0.3)
     ax.legend()
-    ax.set_title("bias start-up, startup bench, tt, schematic")
+    ax.set_title("bias start-up, startup bench, tt, schematic bias (CI run)")
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "startup.png"), dpi=90)
 
@@ -64,7 +64,7 @@ def transfer():
     ax.set_xlabel("VIN (V)")
     ax.set_ylabel("code - least-squares line (LSB)")
     ax.grid(True, alpha=0.3)
-    ax.set_title("linearity, adc_tt bench, tt, fast mode, schematic (CI run)")
+    ax.set_title("linearity, adc_tt bench, tt, fast mode, DAC core extracted (CI run)")
     fig.tight_layout()
     fig.savefig(os.path.join(OUT, "adc_tt_inl.png"), dpi=90)
 

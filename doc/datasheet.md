@@ -11,9 +11,9 @@ that copies a bound onto the free capacitor. Each bit takes one copy, one share 
 
 Every figure in this datasheet names the run that made it and its view: the schematic
 (hand-written SPICE), the extracted layout of the drawn DAC core (capacitance extracted by Magic,
-the other blocks from their SPICE), or the behavioural model. "CI run" is `signoff run` on
-signoff/aalmic.toml in a clean clone of the commit this datasheet belongs to, as `.ci/run` runs
-it; its table is build/signoff/aalmic/spec/table.md.
+the other blocks from their SPICE), or the behavioural model. "CI run" is `.ci/run` in a clean
+clone of commit 2a517c6 on 2026-12-24 (later commits change documents, notes, the pending list
+and plot titles only); its table is build/signoff/aalmic/spec/table.md.
 
 ## 2. Pins
 
@@ -84,11 +84,61 @@ running conversion without EOC and spends one 32-clock slot in the sample state.
 
 ## 5. Performance
 
-@@PERF
+The table gives each row of the specification and of the project with its limit and the CI
+run's figure (2026-12-24, 3555 s on 8 cores). The whole-ADC, inject, copy and buf_ac benches run
+on the extracted DAC core; the comparator, bias and swdrv are schematic. Corners: tt (1.20 V,
+27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C); LP is low-power mode.
+
+| row | limit | figure (CI run) | state |
+|---|---|---|---|
+| adc_tt_inl: 11 inputs, tt, fast | <= 3 LSB | 3.73 LSB | missed |
+| adc_clip_low / adc_clip_high | 0 / 1023 | 0 / 1023 | met |
+| adc_corner_inl: 5 inputs, every corner and mode | <= 6 LSB | 1.75 to 4.37 LSB; no value at ff_hot fast (run stops) | open |
+| adc_corner_reversals | 0 | 0; no value at ff_hot fast | open |
+| adc_first_conversion (project) | <= 1 LSB | 0 LSB; no value at ff_hot fast | open |
+| cmp_offset: \|mean\| + 3 sigma, 30 samples | <= 0.6 mV | 0.15 to 0.47 mV; 2 samples at ss_cold LP without a trip point | open |
+| cmp_path_offset (project): code path of 0.441 V, ff_hot LP | +-0.15 mV | 1.19 mV | missed |
+| buf_pm | >= 55 deg | 49.5 (ff_hot LP) to 64.9 deg | missed at ff_hot LP |
+| buf_gain | >= 75 dB | 78.6 (ff_hot fast) to 92.0 dB | met |
+| buf_bw (reported) | | 8.7 to 40.7 MHz | |
+| copy_settle: full-scale copy, one clock, fast | <= 0.5 LSB | 0.067 (tt), 0.75 (ff_hot), 2.06 LSB (ss_cold) | missed |
+| copy_offset_max / _min (project), 30 samples, ss_cold | +-0.3 LSB | no value: 21 of 30 samples fail their operating point at 0.45 V | missed |
+| bias_startup | <= 10 us | 0.22 us worst (ss_cold LP) | met |
+| idd_fast / idd_lp, tt | <= 600 / 70 uA | 426.8 / 55.7 uA | met |
+| model_dnl: code density, ss_cold | +-0.9 LSB, no missing code | LP +7.19 / -1.00 LSB, 446 missing; fast no value | missed |
+| model_agree | <= 2 LSB | 4 to 8 LSB; no value at ss_cold and ff_hot fast | missed |
+| injection (reported): largest error one event leaves | | 1119 to 1417 uV | |
+| inject_init (project) | <= 1 LSB | 0.33 to 0.48 LSB | met |
+| logic_failures / logic_reset_unknown | 0 / 0 | 0 / 0 | met |
+| flow: route violations, slack slow / fast | 0, >= 0 ns | 0, +0.390 / +0.131 ns | met |
+| swdrv_gap (project) | 1 to 2.5 ns | 1.51 to 1.89 ns | met |
+| core_area (reported) | | 103,872 um2 | |
+| model_sndr (stretch) | >= 56 dB | no bench yet | |
+
+Every missed or open row stands in signoff/pending with its reason; the run ends in SIGNOFF OPEN.
+On the schematic core (before the layout was merged, `signoff sim`, 2026-12-23) adc_corner gave
+0.37 LSB at ss_cold fast and 2.42 LSB at ff_hot LP, and the copy settled to 0.125 / 0.115 /
+0.304 LSB; the drawn core's wiring is what moves these rows.
 
 ## 6. Static-error budget
 
-@@BUDGET
+The model's code-density DNL at ss_cold in low-power mode is listed term by term below: each
+term alone, with its value from this corner's runs on the extracted core (`model_dnl` in the CI
+run). The copy error comes from copy_offset at nominal devices; at ss_cold in fast mode that run
+fails at 0.45 V, so the fast column is empty, and ff_hot's model_dnl was not run on the final
+tree.
+
+| term | value at ss_cold, LP (extracted) | DNL with that term alone |
+|---|---|---|
+| e_copy, copy error against level | -1.25 / -3.39 / -5.58 / -7.85 LSB at 0.15 / 0.25 / 0.35 / 0.45 V | +7.42 / -1.00 LSB, 511 missing |
+| k_read, read disturb | 3.7e-3 | +1.87 / -0.04 LSB |
+| q_copy, write residue | +296 / +161 uV at 0.15 / 0.45 V | +0.97 / -0.95 LSB |
+| q_read, read residue | +10.7 / +0.9 uV | +0.20 / -0.20 LSB |
+| q_share, share residue | +1.0 / +19.9 uV | +0.13 / -0.13 LSB |
+| cap_err, share ratio (bound) | +-1.5e-4 | +0.02 / -0.02 LSB |
+| leakage | within the hold | +0.02 / -0.02 LSB |
+
+All terms together give +7.19 / -1.00 LSB with 446 missing codes against +-0.9 LSB.
 
 ## 7. Injection per event
 
@@ -123,7 +173,12 @@ the schematic and not yet on the extracted core.
 
 ## 8. Supply current
 
-@@SUPPLY
+The supply current at tt splits as follows (CI run, supply bench): the analog blocks and their
+driver lines 394.7 uA in fast mode and 52.4 uA in low-power mode (whole ADC with the sequencer
+co-simulated, mean over the second conversion after reset), and the sequencer 64.0 pC a
+conversion, 32.0 uA at 500 kS/s and 3.2 uA at 50 kS/s, an estimate scaled from an 8-clock
+transistor run of its synthesised netlist, plus 0.08 uA of leakage. The totals are 426.8 uA and
+55.7 uA.
 
 ## 9. Layout
 
@@ -146,7 +201,12 @@ bus runs between BO lines, and the buffer's input pair is interleaved ABBA. Figu
 
 ## 10. Curves
 
-@@CURVES
+The plots are drawn by doc/plots.py from the CI run's folders; each title names its bench,
+corner and view.
+
+![bias start-up](img/startup.png)
+
+![linearity at tt](img/adc_tt_inl.png)
 
 ## 11. Known weaknesses
 

@@ -22,7 +22,7 @@ The pins of the macro are listed below.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; the sequencer's standard cells share it |
-| VIN | in | analog input, VREFN to VREFP in range; outside it the code clips to 0 or 1023 |
+| VIN | in | analog input, VREFN to VREFP in range; outside it the code clips to 0 or 1023; source resistance as in section 3 |
 | VREFP, VREFN | in | 0.45 V and 0.15 V from outside; VREFN is also the comparator's and the buffer's auto-zero level |
 | CLK | in | 16 MHz (fast) or 1.6 MHz (low-power), 50% duty, matching FAST |
 | RST_N | in | asynchronous reset, active low |
@@ -40,6 +40,7 @@ The ADC is specified over the following conditions.
 | temperature | -40 C | 27 C | 85 C |
 | conversion rate, fast / low-power | | 500 / 50 kS/s | |
 | RST_N low after VDD is up, fast / low-power | 2 / 10 us | | |
+| VIN source resistance | | | 1 kOhm |
 
 After RST_N rises the sequencer stays in the sample state for eight clocks and starts the first
 conversion at the ninth rising edge; that conversion is valid (row adc_first_conversion).

@@ -7,7 +7,9 @@ clocks before it, and the code is DOUT read half a clock after EOC rises. The cl
 EOC's own high time (a one-clock strobe).
 
 Figures: inl_lsb (largest |code - least-squares line| over the in-range inputs), reversals
-(neighbouring in-range inputs, in rising order, whose codes fall), and, where the bench has them,
+(neighbouring in-range inputs, in rising order, whose codes fall), each printed once for every
+set of inputs the bench converts (adc_corner: five inputs at 0.03 to 0.97 of full scale, then
+five at 0.18 to 0.42 V, each set on its own line), and, where the bench has them,
 code_low / code_high (the code of an input below VREFN / above VREFP) and first_err_lsb (for a
 bench whose last input repeats its first: |first code - last code|, the error of the first
 conversion after reset against a conversion of the same input once everything has settled; the
@@ -16,7 +18,7 @@ repeat is left out of the other figures).
 For adc_corner it also runs the behavioural model on the same inputs, its parameters from runs of
 the inject and copy_offset decks (nominal devices) at this corner and mode (the corner's header is
 read off the run's own deck), and prints model_diff_lsb, the largest |model code - transistor
-code|."""
+code| on the first set, and model_diff_mid_lsb on the second."""
 
 import os
 import re
@@ -31,7 +33,8 @@ from .spice import write_spiceinit
 from .wave import read_wrdata
 
 VREFN, VREFP = 0.15, 0.45
-EXPECTED = {"adc_tt": 13, "adc_corner": 6}
+EXPECTED = {"adc_tt": 13, "adc_corner": 11}
+SETS = {"adc_tt": None, "adc_corner": (5, 5)}
 BITS = [f"v(d{i})" for i in range(9, -1, -1)]
 
 
@@ -80,19 +83,31 @@ def conversions(w, vdd):
     return pairs
 
 
-def figures(pairs, expected):
+def figures(pairs, expected, sets=None):
+    """Figures of the conversions; inl_lsb and reversals are lists, one entry for each set of
+    consecutive inputs (sizes in sets, which must cover every conversion but a repeat of the
+    first; None is one set)."""
     if len(pairs) != expected:
         raise ValueError(f"{len(pairs)} conversions finished, the bench runs {expected}")
     first_err = None
     if len(pairs) > 2 and pairs[0][0] == pairs[-1][0]:
         first_err = abs(pairs[0][1] - pairs[-1][1])
         pairs = pairs[:-1]
-    inr = [(v, c) for v, c in pairs if VREFN <= v <= VREFP]
+    sizes = [len(pairs)] if sets is None else list(sets)
+    if sum(sizes) != len(pairs):
+        raise ValueError(f"sets of {sizes} inputs do not cover the {len(pairs)} conversions")
+    out = {"inl_lsb": [], "reversals": []}
+    start = 0
+    for size in sizes:
+        part = pairs[start:start + size]
+        start += size
+        inr = [(v, c) for v, c in part if VREFN <= v <= VREFP]
+        x = np.array([v for v, _ in inr])
+        c = np.array([c for _, c in inr])
+        out["inl_lsb"].append(lsq_inl(x, c))
+        out["reversals"].append(reversals(x, c))
     low = [c for v, c in pairs if v < VREFN]
     high = [c for v, c in pairs if v > VREFP]
-    x = np.array([v for v, _ in inr])
-    c = np.array([c for _, c in inr])
-    out = {"inl_lsb": lsq_inl(x, c), "reversals": reversals(x, c)}
     if first_err is not None:
         out["first_err_lsb"] = first_err
     if low:
@@ -127,11 +142,13 @@ def main(bench, folder):
     for vin, code in pairs:
         ideal = (vin - VREFN) / (VREFP - VREFN) * 1024
         print(f"# vin {vin:.5f} V  code {code:4d}  ideal {ideal:8.2f}")
-    for name, value in figures(pairs, EXPECTED[bench]).items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, values in figures(pairs, EXPECTED[bench], SETS[bench]).items():
+        for value in values if isinstance(values, list) else [values]:
+            print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     if bench == "adc_corner":
         vins = np.array([v for v, _ in pairs])
         codes = np.array([c for _, c in pairs])
+        first = SETS[bench][0]
         # A model that can't run leaves model_diff_lsb unprinted, so its row fails with no value,
         # while the transistor figures above stand.
         try:
@@ -141,7 +158,9 @@ def main(bench, folder):
             return
         for v, c, mc in zip(vins, codes, model):
             print(f"# vin {v:.5f} V  transistors {c:4d}  model {mc:4d}")
-        print(f"model_diff_lsb = {int(np.max(np.abs(model - codes)))}")
+        diff = np.abs(model - codes)
+        print(f"model_diff_lsb = {int(np.max(diff[:first]))}")
+        print(f"model_diff_mid_lsb = {int(np.max(diff[first:]))}")
 
 
 if __name__ == "__main__":

@@ -14,7 +14,14 @@
 * 1 MH where the node is in the loop's small-signal path and 10 kOhm elsewhere. The bias nodes
 * and the buffer's bias and booster nodes are held through 1 MH, and the buffer's stage-1 output
 * X through 1 GH. Without them Newton finds a latched state (OUT near VDD with the input
-* cascodes off) or none. The DC gain is read at 10 Hz, where 1 GH is 63 GOhm.
+* cascodes off) or none.
+*
+* C_az floats through every copy and share, so the loop is run twice: with C_az floating (its
+* DC level only, through 1 TH) and with C_az held. What the float costs, D = 1/T_float - 1/T_held,
+* is read over the band of a hold, from 1/(2 pi 32 tck) up a decade; below it the auto-zero
+* switch's leakage acts, which a hold is too short to see. gain_db is -20 log10(1/|T_held| at
+* 10 Hz + the largest |D| in that band), gain_held_db the first term alone, caz_err_ppm the
+* second. Phase margin and bandwidth come from the floating runs.
 
 .param tck = {62.5n + (1 - fast) * 562.5n}
 .param ts  = {6 * tck}
@@ -95,8 +102,11 @@ RK3 xdac.c2 k3 1e15
 VK3 k3 0 0
 RK4 xdac.c3 k4 1e15
 VK4 k4 0 0
-RK5 xdac.xbuf.caz k5 1e15
+RK5 xdac.xbuf.caz kl5 1e15
+LK5 kl5 k5 1e-9
 VK5 k5 0 0
+RK5H xdac.xbuf.caz k5h 1e15
+VK5H k5h 0 0
 RK6 xdac.xrd0.g k6 1e15
 VK6 k6 0 0
 RK7 xdac.xwr1.g k7 1e15
@@ -160,6 +170,8 @@ set num_threads=1
 * results are kept in variables, because each AC run opens a new plot
 set pm_min = 1e9
 set gain_min = 1e9
+set gheld_min = 1e9
+set caz_max = 0
 set bw_min = 1e9
 set ncase = 0
 foreach cp 1 0
@@ -208,7 +220,10 @@ foreach cp 1 0
     alter @rk4[resistance] = 1e4
     let kv = v(xdac.xbuf.caz)[nend]
     alter @vk5[dc] = kv
-    alter @rk5[resistance] = 1e4
+    alter @rk5[resistance] = 1e-3
+    alter @vk5h[dc] = kv
+    * 1 TH only after the transient, whose first operating point it stops at ss_cold
+    alter @lk5[inductance] = 1e12
     let kv = v(xdac.xrd0.g)[nend]
     alter @vk6[dc] = kv
     alter @rk6[resistance] = 1e4
@@ -289,26 +304,63 @@ foreach cp 1 0
     * a 1 GOhm shunt on every node, AC runs only, helps Newton to the held state
     option rshunt=1e9
 
-    * run 1: voltage injection
+    * runs 1 and 2: voltage, then current injection, C_az held
+    alter @rk5h[resistance] = 1e-3
     alter @vinj[acmag] = 1
     alter @iinj[acmag] = 0
     alter @iexc[acmag] = 0
     ac dec 10 10 2e9
     let tv = -v(outa) / v(bo)
     set pv = $curplot
-    * run 2: current injection
+    alter @vinj[acmag] = 0
+    alter @iinj[acmag] = 1
+    ac dec 10 10 2e9
+    let ti = i(vinj) / (1 - i(vinj))
+    let tvv = {$pv}.tv
+    let th = (tvv * ti - 1) / (tvv + ti + 2)
+    set ph = $curplot
+    * runs 3 and 4: the same with C_az floating
+    alter @rk5h[resistance] = 1e15
+    alter @vinj[acmag] = 1
+    alter @iinj[acmag] = 0
+    ac dec 10 10 2e9
+    let tv = -v(outa) / v(bo)
+    set pv = $curplot
     alter @vinj[acmag] = 0
     alter @iinj[acmag] = 1
     ac dec 10 10 2e9
     let ti = i(vinj) / (1 - i(vinj))
     let tvv = {$pv}.tv
     let tl = (tvv * ti - 1) / (tvv + ti + 2)
+    let thh = {$ph}.th
     let tmag = mag(tl)
     let tph = 180 / pi * cph(tl)
     let np = length(frequency)
     let f = real(frequency)
-    * DC loop gain: the first point (10 Hz)
-    let g0 = 20 * log10(tmag[0])
+
+    * C_az's float over the hold band, and the gain
+    let dl = mag(1 / tl - 1 / thh)
+    let fhold = 1 / (2 * pi * 32 * tckv)
+    let dmax = -1
+    let k = 0
+    while k < np
+      if f[k] >= fhold
+        if f[k] <= 10 * fhold
+          if dl[k] > dmax
+            let dmax = dl[k]
+          end
+        end
+      end
+      let k = k + 1
+    end
+    if dmax < 0
+      echo "buf_ac: no point in the hold band (cpy = $cp, lev = $lv)"
+      quit 1
+    end
+    let h0 = mag(thh[0])
+    let gh = 20 * log10(h0)
+    let g0 = -20 * log10(1 / h0 + dmax)
+    let ez = dmax * 1e6
     * unity-gain crossing: first point where |T| falls below 1, interpolated in log f
     let k = 0
     let kx = -1
@@ -334,8 +386,10 @@ foreach cp 1 0
     let pm = 180 + phu
     set pmv = $&pm
     set g0v = $&g0
+    set ghv = $&gh
+    set ezv = $&ez
     set fuv = $&fu
-    * run 3: closed-loop response, C0 to BO
+    * run 5: closed-loop response, C0 to BO, C_az floating
     alter @iinj[acmag] = 0
     alter @iexc[acmag] = 1
     ac dec 10 1e4 2e9
@@ -363,7 +417,7 @@ foreach cp 1 0
     let w = (hm[kb] - lim) / (hm[kb] - hm[kb + 1])
     let bw = fh[kb] + w * (fh[kb + 1] - fh[kb])
     set bwv = $&bw
-    echo "case cpy=$cp lev=$lv: fu_hz $fuv pm_deg $pmv gain_db $g0v bw_hz $bwv"
+    echo "case cpy=$cp lev=$lv: fu_hz $fuv pm_deg $pmv gain_db $g0v gain_held_db $ghv caz_err_ppm $ezv bw_hz $bwv"
     let x = $pmv
     if x < $pm_min
       set pm_min = $pmv
@@ -371,6 +425,14 @@ foreach cp 1 0
     let x = $g0v
     if x < $gain_min
       set gain_min = $g0v
+    end
+    let x = $ghv
+    if x < $gheld_min
+      set gheld_min = $ghv
+    end
+    let x = $ezv
+    if x > $caz_max
+      set caz_max = $ezv
     end
     let x = $bwv
     if x < $bw_min
@@ -388,6 +450,8 @@ end
 let bw_mhz = $bw_min / 1e6
 echo "pm_deg = $pm_min"
 echo "gain_db = $gain_min"
+echo "gain_held_db = $gheld_min"
+echo "caz_err_ppm = $caz_max"
 echo "bw_mhz = $&bw_mhz"
 .endc
 .end

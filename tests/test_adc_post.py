@@ -45,13 +45,13 @@ def test_figures_in_range_and_clipping():
     codes = [0, 171, 515, 853, 1023]   # middle code 2 LSB above the line through the ends, which moves by 1
     fig = adc_post.figures(list(zip(vins, codes)), 5)
     assert fig["code_low"] == 0 and fig["code_high"] == 1023
-    assert fig["reversals"] == 0
-    assert fig["inl_lsb"] == pytest.approx(2.0, abs=1e-6)
+    assert fig["reversals"] == [0]
+    assert fig["inl_lsb"][0] == pytest.approx(2.0, abs=1e-6)
 
 
 def test_reversal_counted():
     fig = adc_post.figures([(0.2, 300), (0.3, 200), (0.4, 800)], 3)
-    assert fig["reversals"] == 1
+    assert fig["reversals"] == [1]
 
 
 def test_wrong_count_fails():
@@ -84,9 +84,28 @@ def test_first_conversion_error_both_signs():
         pairs = [(0.159, first)] + base[1:] + [(0.159, last)]
         fig = adc_post.figures(pairs, 6)
         assert fig["first_err_lsb"] == 3
-        assert fig["reversals"] == 0          # the repeat is no reversal
+        assert fig["reversals"] == [0]        # the repeat is no reversal
 
 
 def test_no_repeat_no_first_error():
     fig = adc_post.figures([(0.2, 300), (0.3, 400), (0.4, 800)], 3)
     assert "first_err_lsb" not in fig
+
+
+def test_two_sets_judged_apart():
+    # the second set's middle code is 5 above a straight line, which then moves up by 1: 4 LSB;
+    # the first set has one reversal
+    first = [(0.159, 30), (0.231, 276), (0.303, 520), (0.372, 500), (0.441, 994)]
+    second = [(0.18, 100), (0.24, 300), (0.30, 505), (0.36, 700), (0.42, 900)]
+    for a, b, bad in ((first, second, 0), (second, first, 1)):
+        fig = adc_post.figures(a + b + [a[0]], 11, (5, 5))
+        assert fig["reversals"][bad] == 1 and fig["reversals"][1 - bad] == 0
+        inl_second = fig["inl_lsb"][1 - bad]
+        assert inl_second == pytest.approx(4.0, abs=1e-6)
+        assert fig["first_err_lsb"] == 0
+
+
+def test_sets_that_miss_a_conversion_fail():
+    pairs = [(0.16 + 0.03 * k, 100 * k) for k in range(10)] + [(0.16, 0)]
+    with pytest.raises(ValueError):
+        adc_post.figures(pairs, 11, (5, 4))

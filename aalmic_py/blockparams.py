@@ -104,17 +104,25 @@ def flat_probes(deck, netlist_text):
     return re.sub(r"v\((\w+)\.(\w+(?:\.\w+)+)\)", flat, deck)
 
 
+def model_deck(title, header_text, netlist, fast, bench):
+    """A bench deck run for the model: the title, the corner's header, the mode, the netlist
+    (a SPICE file of cells) and the bench's body with its probes on the netlist's names. The
+    bench's own default mode is dropped, since it would override the one set here."""
+    deck = title + header_text
+    deck += ".param fast=%d\n.include %s\n%s\n" % (fast, os.path.abspath(netlist),
+                                                  cell_includes(netlist))
+    with open(netlist) as f:
+        body = flat_probes(bench_body(bench), f.read())
+    deck += ".option reltol=1e-4 method=gear\n"
+    return deck + re.sub(r"^\.param\s+fast\s*=.*$", "", body, flags=re.M)
+
+
 def inject_params(header_text, netlist, folder, fast, name="model_inject", ends=False):
     """Run the inject deck with the given header text (models, .temp, .param vdd) and netlist
     (a SPICE file of cells), in folder; return the model's parameters as a dict, or with ends
     set, also each figure at both ends of the range."""
-    deck = "* %s: inject run for the model's parameters\n" % name
-    deck += header_text
-    deck += ".param fast=%d\n.include %s\n%s\n" % (fast, os.path.abspath(netlist),
-                                                  cell_includes(netlist))
-    with open(netlist) as f:
-        body = flat_probes(bench_body("inject.sp"), f.read())
-    deck += ".option reltol=1e-4 method=gear\n" + body
+    deck = model_deck("* %s: inject run for the model's parameters\n" % name, header_text,
+                      netlist, fast, "inject.sp")
     p = params_from_output(run_ngspice(deck, folder, name))
     return p if ends else model_params(p)
 
@@ -144,12 +152,8 @@ def copy_errors(text, levels=(0.15, 0.25, 0.35, 0.45)):
 
 def copy_table(header_text, netlist, folder, fast, name="model_copy"):
     """Run the copy_offset deck (nominal devices) at this corner; its copy error against level."""
-    deck = "* %s: copy_offset run for the model's copy error\n" % name
-    deck += header_text
-    deck += ".param fast=%d\n.include %s\n%s\n" % (fast, os.path.abspath(netlist),
-                                                  cell_includes(netlist))
-    # the deck's own default mode would override the one set here
-    deck += re.sub(r"^\.param\s+fast\s*=.*$", "", bench_body("copy_offset.sp"), flags=re.M)
+    deck = model_deck("* %s: copy_offset run for the model's copy error\n" % name, header_text,
+                      netlist, fast, "copy_offset.sp")
     return copy_errors(run_ngspice(deck, folder, name))
 
 

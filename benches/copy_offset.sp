@@ -60,6 +60,10 @@ XDAC vdd 0 vrefp vrefn rb bo bo ibuf
 + lo hi lo hi lo hi lo hi lo hi lo hi
 + AZ AZB dac_core
 
+* a first guess for C_az and the auto-zero switches' middle node at the auto-zero level: without
+* it the operating point at 0.45 V failed at ss_cold in low-power mode
+.nodeset v(xdac.xbuf.caz)=0.15 v(xdac.xbuf.azm)=0.15
+
 .control
 set num_threads=1
 * 1 TOhm on every node gives the open DAC nodes a DC path for the operating point at t = 0

@@ -114,6 +114,10 @@ CWRN vrefn 0 40f
 
 * Step tclk/300 in fast mode: at ss_cold the read at VREFN after the step down still moved by
 * 14 uV from tclk/100. tclk/100 in low-power mode: every figure within 1.2 uV of tclk/300 at tt.
+* 1 TOhm on every node: with the split auto-zero switch the first operating point at ss_cold in
+* low-power mode failed without it. It draws 0.45 pA from a node at 0.45 V; the droop figures
+* there moved by 0.1 uV at most against a run started from a nodeset.
+.option rshunt=1e12
 .tran {tclk/steps} {t0+49*tclk} 0 {tclk/steps}
 VTC tcnode 0 {tclk}
 VT0 t0node 0 {t0}

@@ -71,7 +71,13 @@ XRZ  OUT  CZ   VSS  rppd w=2e-6 l=16e-6 b=0
 XCC  CZ   X    cap_cmim w=31.6e-6 l=31.6e-6
 
 * ---- auto-zero -------------------------------------------------------------------------------
-XSAZ OUT  AZ   CAZ  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Two switches in series, their middle node AZM tied to VAZ while they are open. C_az floats
+* through every copy, and a single switch's own drain-source capacitance (0.3 fF) carried OUT's
+* steps onto it: 3e-4 of each step, 72 dB of loop gain at 0.15 V. The tie also leaves the
+* held switch no drain-source voltage to leak with.
+XSAZ OUT  AZ   AZM  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSAC AZM  AZ   CAZ  VSS  sg13_lv_nmos w=1u   l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSAM AZM  AZB  VAZ  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XDAZ CAZ  AZB  CAZ  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * 1 pF holds the null through a low-power conversion; its errors reach the input divided by 2.
 XCAZ CAZ  VSS  cap_cmim w=25.8e-6 l=25.8e-6

@@ -248,3 +248,24 @@ below with what guards each now.
      - `inject` reads across a full 0.3 V step on RB both ways at every corner; `copy` from a
        full-scale step; the crossings at 1.08 V.
      - Reads settle at 0.3 um (notes/read-switch-width-settling.md).
+
+5. Findings on the drawn core
+-----------------------------
+
+A fault found by a run on the extracted core, with its fix and guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - finding
+     - fix
+     - guarded by, and state
+   * - E1 (high)
+     - C_az floats through each copy; 13 fF of wiring to output-following nodes cost 4.5e-3 of
+       each step (loop gain 47 dB), 8 LSB on 0.18 to 0.42 V at ss_cold.
+     - C_az's node drawn alone between VSS lines; auto-zero switch split, its middle node held
+       at VAZ (notes/buffer-caz-float-coupling.md).
+     - `buf_ac` with C_az floating (buf_gain), adc_corner's second input set (adc_corner_inl):
+       met.

@@ -20,6 +20,8 @@ array set buffer_size {
     xb2   {2     1    3}
     xnc2  {4     0.5  1}
     xsaz  {1     0.13 1}
+    xsac  {1     0.13 1}
+    xsam  {0.5   0.13 1}
     xdaz  {0.5   0.13 1}
     xsfb  {1     0.13 1}
     xm1a  {6     0.5  2}
@@ -711,7 +713,7 @@ proc make_channel {name y0 nets} {
 
 set buffer_x0 [expr {$row_x0 + 10 * $cell_w + 18.0}]
 set buffer_y0 56.5
-set riser_order {BO INP FB AZ AZB VAZ VSS VDD IB NB FX FD X DL OUT CAZ TAIL TAILA DH DX1 DX2}
+set riser_order {BO INP FB AZ AZB VAZ VSS VDD IB NB FX FD X DL OUT TAIL TAILA DH DX1 DX2}
 proc riser_x {net} {
     return [expr {$::buffer_x0 - 13.5 + 0.6 * [lsearch $::riser_order $net]}]
 }
@@ -731,16 +733,16 @@ proc draw_buffer {} {
     set buffer_y0 $y0
     # half heights of the rows from their widest fingers; the NMOS row's band must hold the
     # top channel, so it is never under 5 um
-    set hn [expr {max(5.0, [half_height {xns1 xns2 xno xnr xnc1 xb1 xb2 xnc2 xsaz xdaz xsfb}])}]
+    set hn [expr {max(5.0, [half_height {xns1 xns2 xno xnr xnc1 xb1 xb2 xnc2 xsaz xsac xsam xdaz xsfb}])}]
     set hp2 [half_height {xm1a xm2a xm2b xm1b xmc1 xmc2 xa1 xa2 xcl1 xcl2}]
     set hp1 [half_height {xpr xpn xpt xpa xp3 xpc3 xp4 xpc4 xp6}]
     set hb [half_height {xpb1 xpb2}]
     set top [make_channel cg $y0 $cg]
     set yn [expr {$top + $hn + 2.0}]
-    set top [make_channel c1l [expr {$yn + $hn + 1.1}] {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL VSS6 CAZ VSS7 FB VAZ VDD IB}]
+    set top [make_channel c1l [expr {$yn + $hn + 1.1}] {VSS FX VSS1 FD VSS2 OUT VSS3 NB VSS4 X VSS5 DL VSS6 FB VAZ AZM VDD IB VSS7 CAZ VSS8}]
     set top [make_channel c1u [expr {$top + 0.8}] {DX1 VSS1 FX VSS2 FD VSS3 DX2 TAIL TAILA VSS}]
     set yp2 [expr {$top + $hp2 + 1.0}]
-    set top [make_channel c2l [expr {$yp2 + $hp2 + 1.2}] {FBL INP FB VAZ VSS1 CAZ VSS TAIL DX1 DX2 TAILA FX VSS2 FD}]
+    set top [make_channel c2l [expr {$yp2 + $hp2 + 1.2}] {FBL INP FB VAZ VSS TAIL DX1 DX2 TAILA FX VSS2 FD}]
     set top [make_channel c2u [expr {$top + 0.8}] {IB VDD NB VSS1 TAIL VSS2 TAILA A3 DH A4 VSS3 X VSS4 OUT VSS}]
     # the FB switch's lines arrive over the top PMOS row, clear of every channel
     set ::az_y [expr {$top + 2.0}]
@@ -767,12 +769,16 @@ proc draw_buffer {} {
         {gap 2.0}
         {xb2 sg13_lv_nmos {GD FD VSS}}
     } cg c1l 0]
+    # the auto-zero chain from OUT to CAZ, in that order, so that the quiet AZM and VAZ stubs
+    # stand between the OUT stub and the CAZ stubs
     set xe [mos_row $xe $yn {
         {xnc2 sg13_lv_nmos {DL GD FD}}
         {gap 1.2}
-        {xsaz sg13_lv_nmos {OUT AZ CAZ}}
-        {xdaz sg13_lv_nmos {CAZ AZB CAZ}}
         {xsfb sg13_lv_nmos {FB AZ VAZ}}
+        {xsaz sg13_lv_nmos {OUT AZ AZM}}
+        {xsam sg13_lv_nmos {AZM AZB VAZ}}
+        {xsac sg13_lv_nmos {AZM AZ CAZ}}
+        {xdaz sg13_lv_nmos {CAZ AZB CAZ}}
     } cg c1l 1]
     row_tap p [expr {$x0 - 0.6}] $xe [expr {$yn - $hn - 1.2}] VSS cg
     # booster loads in a well of their own beside their boosters, to keep GX and GD short
@@ -793,7 +799,13 @@ proc draw_buffer {} {
     }
     set x $x0
     foreach {well items} $groups {
-        set xe [mos_row $x $yp2 $items c1u c2l]
+        if {$well eq "TAILA"} {
+            # C_az's device has its gate below, on the CAZ track that runs to C_az alone
+            set xe [mos_row $x $yp2 [lrange $items 0 0] c1u c2l]
+            set xe [mos_row $xe $yp2 [lrange $items 1 1] c1l c2l 1]
+        } else {
+            set xe [mos_row $x $yp2 $items c1u c2l]
+        }
         rect nwell [expr {$x - 1.0}] [expr {$yp2 - $hp2 - 1.0}] [expr {$xe + 0.6}] [expr {$yp2 + $hp2 + 2.0}]
         row_tap n [expr {$x - 0.6}] $xe [expr {$yp2 + $hp2 + 1.2}] $well c2l
         set x [expr {$xe + 2.5}]

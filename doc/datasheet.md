@@ -76,7 +76,18 @@ SEL puts the comparator's sampling capacitor on BO from the falling edge of the 
 the end of the compare. BO has then left the copied bound for the trial, so the top plate stays
 within VCM +- 0.15 V for inputs in range.
 
-### 4.4 Reset
+### 4.4 Buffer
+
+The buffer is a two-stage Miller amplifier with a PMOS input pair folded into regulated NMOS
+cascodes. A nulling pair at half the input pair's gm works on the 1 pF capacitor C_az, which takes
+the null in the sample phase and floats for the rest of the conversion. Whatever couples onto C_az
+from a node that follows the output becomes a gain error of every copy, so its node is drawn
+alone: one track between VSS lines from the nulling device's gate to C_az and the auto-zero
+switches. The auto-zero switch is two devices in series whose middle node is tied to VAZ while
+they are open, so that the output's steps do not reach C_az through the switch's own
+drain-source capacitance. In the extracted core C_az carries 0.005 fF to the output.
+
+### 4.5 Reset
 
 RST_N clears the sequencer at once; FAST_Q follows FAST while RST_N is low and for the eight
 release clocks, so the bias, the buffer's auto-zero and the comparator's stored offset settle in

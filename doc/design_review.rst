@@ -24,7 +24,7 @@ before any circuit.
    * - R1 (high)
      - read disturb: K moves by (Cp/C)(X - K) when read onto a read bus left at X
      - `inject` (read_uv: C0 read across a 0.15 V step on RB); `model_dnl` extracts k_read = Cp/C from it and carries it (model_dnl_max/min, model_missing_codes); `adc_tt`, `adc_corner` (the codes carry it)
-     - open: k_read 0.75e-3 to 1.79e-3 on the schematic and 4.4e-3 to 4.7e-3 on the extracted core (about 9 fF on RB), against 0.5e-3 (L2, signoff/pending)
+     - open: k_read 0.75e-3 to 1.79e-3 on the schematic and 3.3e-3 to 4.5e-3 on the extracted core (about 9 fF on RB), against 0.5e-3 (L2, signoff/pending)
    * - R2 (high)
      - share skew from a floating share bus
      - dac_core has six pairwise share switches, no bus; `inject` (share_uv)
@@ -40,7 +40,7 @@ before any circuit.
    * - R5 (high)
      - hold leakage at ff_hot in low-power mode
      - `inject` prints droop_uv over 30 clocks at every corner and mode; `adc_corner` ff_hot fast=0
-     - DAC nodes 270 uV a low-power conversion at ff_hot on the schematic, 235 uV extracted (L3's 0.3 mV line met); C_az 1.3 to 1.4 mV, open (signoff/pending via the buffer)
+     - DAC nodes 270 uV a low-power conversion at ff_hot on the schematic, 261 uV extracted (L3's 0.3 mV line met); C_az 1.09 mV extracted, open (datasheet, known weaknesses)
    * - R6 (high)
      - comparator top plate below ground on the first copy
      - Cs bottom plate open during copy (SEL and SMP both open; doc/interface.md); `cmp_offset` runs the real phase order; `adc_*` decks
@@ -52,7 +52,7 @@ before any circuit.
    * - R8 (high)
      - buffer sized by bandwidth, not settling
      - `copy` (copy_settle row), `buf_ac` (buf_pm, buf_bw)
-     - schematic: crossover 23.6 MHz on the copy load at ss_cold, copy_settle met at the three corners; extracted: 2.06 LSB at ss_cold (signoff/pending)
+     - schematic: crossover 23.6 MHz on the copy load at ss_cold, copy_settle met at the three corners; extracted: 2.26 LSB at ss_cold (signoff/pending)
    * - R9 (medium)
      - noise misses the 56 dB stretch
      - not yet: `model_sndr` (the model has the noise terms; the buffer's and the comparator's .noise benches are not robust at every corner yet)
@@ -144,8 +144,9 @@ the reason for none, and what guards it now.
        2.74 / 4.81 / 7.39); boosters at 3 uA, the NB reference at four units and wider mirror
        cascodes for the loop gain at ff_hot.
      - `copy` (copy_settle), `buf_ac` (buf_gain, buf_pm), `supply`. Schematic: copy_settle 0.125 / 0.115 / 0.304 LSB (ss_cold / tt / ff_hot),
-       buf_gain 78.5 dB worst (ff_hot fast), buf_pm 55.8 deg worst (ff_hot low-power). Extracted:
-       copy_settle 2.06 LSB at ss_cold (signoff/pending). The flat current made the copy error
+       buf_gain 78.5 dB worst (ff_hot fast), buf_pm 55.8 deg worst (ff_hot low-power). Extracted
+       (CI run): buf_gain with C_az floating 78.5 dB worst, copy_settle 2.26 LSB at ss_cold and
+       buf_pm 49.8 deg at ff_hot low-power (signoff/pending). The flat current made the copy error
        over mismatch worse at 0.45 V (copy_offset rows, signoff/pending).
    * - L6 (high)
      - inject starts with its INIT switches closed at t = 0.
@@ -167,8 +168,8 @@ the reason for none, and what guards it now.
      - Whole-ADC benches at T/50 and reltol 1e-3 in fast mode, T/100 and 3e-4 in low-power mode
        (notes/whole-adc-step.md); cmp_offset at T/150 with a 6-step bisection; CI prints each
        bench's run time (one thread a run, so CPU time) and its own wall and CPU time.
-     - `.ci/run`. The CI run of 2026-12-24 took 3555 s wall on 8 cores and about 413
-       CPU-minutes; adc_tt (34.1 min) and adc_corner (29.1 min) on the extracted core are over
+     - `.ci/run`. The CI run of commit 51cf023 took 4083 s wall on 8 cores and about 473
+       CPU-minutes; adc_corner (39.6 min), adc_tt (27.0 min) and supply (24.2 min) are over
        the 15-minute line: open (signoff/pending, ci_time).
    * - L9 (medium)
      - Benches differ from the circuit they stand for.
@@ -268,4 +269,4 @@ A fault found by a run on the extracted core, with its fix and guard.
      - C_az's node drawn alone between VSS lines; auto-zero switch split, its middle node held
        at VAZ (notes/buffer-caz-float-coupling.md).
      - `buf_ac` with C_az floating (buf_gain), adc_corner's second input set (adc_corner_inl):
-       met.
+       met, 78.5 dB worst and 0.67 to 2.2 LSB (CI run, extracted).

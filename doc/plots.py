@@ -69,6 +69,35 @@ def transfer():
     fig.savefig(os.path.join(OUT, "adc_tt_inl.png"), dpi=90)
 
 
+def corner_sets():
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    vdd = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        for mode in (1, 0):
+            point = "%s_fast_%d" % (corner, mode)
+            w = read_wrdata(os.path.join(run_dir("adc_corner", point), "adc_codes.txt"))
+            pairs = adc_post.conversions(w, vdd[corner])[:-1]
+            first = adc_post.SETS["adc_corner"][0]
+            for ax, part in zip(axes, (pairs[:first], pairs[first:])):
+                x = np.array([v for v, _ in part])
+                c = np.array([c for _, c in part])
+                slope, off = np.polyfit(x, c, 1)
+                label = "%s, %s" % (corner, "fast" if mode else "low-power")
+                ax.plot(x, c - (slope * x + off), "o-" if mode else "s--", ms=3, label=label)
+    for ax, title in zip(axes, ("0.03 to 0.97 of full scale", "0.18 to 0.42 V")):
+        ax.axhline(6, color="r", lw=0.8)
+        ax.axhline(-6, color="r", lw=0.8)
+        ax.set_xlabel("VIN (V)")
+        ax.set_title(title, fontsize=9)
+        ax.grid(True, alpha=0.3)
+    axes[0].set_ylabel("code - least-squares line (LSB)")
+    axes[1].legend(fontsize=7, loc="lower right")
+    fig.suptitle("linearity, adc_corner bench, two input sets, DAC core extracted (CI run)",
+                 fontsize=10)
+    fig.tight_layout()
+    fig.savefig(os.path.join(OUT, "adc_corner_inl.png"), dpi=90)
+
+
 if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "--spec":
         SPEC = os.path.abspath(sys.argv[2])
@@ -76,7 +105,7 @@ if __name__ == "__main__":
         sys.exit("usage: python3 doc/plots.py [--spec FOLDER]")
     os.makedirs(OUT, exist_ok=True)
     done = []
-    for f in (startup, transfer):
+    for f in (startup, transfer, corner_sets):
         try:
             f()
             done.append(f.__name__)

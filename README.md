@@ -39,24 +39,24 @@ with its curves and known weaknesses: [doc/datasheet.md](doc/datasheet.md); the 
 
 The DAC core with its buffer is drawn (layout/dac_core.tcl) and passes DRC and LVS; every bench
 of the ADC runs on its extracted netlist, the other blocks on their SPICE. Figures from the CI
-run (`.ci/run` in a clean clone of commit 2a517c6, 2026-12-24, 3555 s wall on 8 cores); the datasheet gives every
-row and the static-error budget.
+run (`.ci/run` in a clean clone of commit 51cf023 with an empty HOME, 2026-12-24, 4083 s wall on
+8 cores); the datasheet gives every row and the static-error budget.
 
 | row | limit | CI run (extracted DAC core) | state |
 |---|---|---|---|
-| adc_tt_inl, 11 inputs, tt fast | <= 3 LSB | 3.73 LSB | missed |
-| adc_corner_inl, every corner and mode | <= 6 LSB | 1.75 to 4.37 LSB, no value at ff_hot fast | open |
-| copy_settle, fast | <= 0.5 LSB | 0.067 / 2.06 / 0.75 LSB (tt / ss_cold / ff_hot) | missed |
-| buf_gain / buf_pm | >= 75 dB / >= 55 deg | 78.6 dB worst / 49.5 deg at ff_hot LP | met / missed |
+| adc_tt_inl, 11 inputs, tt fast | <= 3 LSB | 2.36 LSB | met |
+| adc_corner_inl, two sets of 5 inputs, every corner and mode | <= 6 LSB | 0.67 to 2.2 LSB, no reversal | met |
+| copy_settle, fast | <= 0.5 LSB | 0.124 / 2.26 / 0.352 LSB (tt / ss_cold / ff_hot) | missed at ss_cold |
+| buf_gain (C_az floating) / buf_pm | >= 75 dB / >= 55 deg | 78.5 dB worst / 49.8 deg at ff_hot LP | met / missed |
 | cmp_offset, 30 samples | <= 0.6 mV | 0.15 to 0.47 mV, 2 samples without a trip point | open |
-| idd_fast / idd_lp, tt | <= 600 / 70 uA | 426.8 / 55.7 uA | met |
-| model_dnl, ss_cold | +-0.9 LSB | LP +7.19 / -1.00 LSB, 446 missing | missed |
-| dac_core DRC / LVS / area | 0 / match | 0 / 247 devices / 103,872 um2 | met |
+| idd_fast / idd_lp, tt | <= 600 / 70 uA | 426.9 / 55.7 uA | met |
+| model_dnl, ss_cold | +-0.9 LSB | +3.13 / -0.87 LSB fast, +2.32 / -0.94 LSB LP, no missing code | missed |
+| dac_core DRC / LVS / area | 0 / match | 0 / match / 103,872 um2 | met |
 
 The CI run ends in SIGNOFF OPEN for the whole ADC and for the drawn core: every failing item is in
-`signoff/pending` with its reason, and only a last line of SIGNOFF PASS is signed off. What the
-drawn core costs against the schematic (k_read 4.5e-3 against 1.5e-3, a copy gain error of about
--0.7%) is the next work.
+`signoff/pending` with its reason, and only a last line of SIGNOFF PASS is signed off. The drawn
+read bus (k_read 3.3e-3 to 4.5e-3 against 0.75e-3 to 1.8e-3 on the schematic) and the copy's settling at
+ss_cold are the next work.
 
 ## Use
 

@@ -12,8 +12,8 @@ that copies a bound onto the free capacitor. Each bit takes one copy, one share 
 Every figure in this datasheet names the run that made it and its view: the schematic
 (hand-written SPICE), the extracted layout of the drawn DAC core (capacitance extracted by Magic,
 the other blocks from their SPICE), or the behavioural model. "CI run" is `.ci/run` in a clean
-clone of commit 2a517c6 on 2026-12-24 (later commits change documents, notes, the pending list
-and plot titles only); its table is build/signoff/aalmic/spec/table.md.
+clone of commit 51cf023 with an empty HOME on 2026-12-24 (later commits change documents, notes,
+the pending list and plots only); its table is build/signoff/aalmic/spec/table.md.
 
 ## 2. Pins
 
@@ -97,30 +97,31 @@ running conversion without EOC and spends one 32-clock slot in the sample state.
 ## 5. Performance
 
 The table gives each row of the specification and of the project with its limit and the CI
-run's figure (2026-12-24, 3555 s on 8 cores). The whole-ADC, inject, copy and buf_ac benches run
+run's figure (2026-12-24, 4083 s on 8 cores). The whole-ADC, inject, copy and buf_ac benches run
 on the extracted DAC core; the comparator, bias and swdrv are schematic. Corners: tt (1.20 V,
 27 C), ss_cold (ss, 1.08 V, -40 C), ff_hot (ff, 1.32 V, 85 C); LP is low-power mode.
 
 | row | limit | figure (CI run) | state |
 |---|---|---|---|
-| adc_tt_inl: 11 inputs, tt, fast | <= 3 LSB | 3.73 LSB | missed |
+| adc_tt_inl: 11 inputs, tt, fast | <= 3 LSB | 2.36 LSB | met |
 | adc_clip_low / adc_clip_high | 0 / 1023 | 0 / 1023 | met |
-| adc_corner_inl: 5 inputs, every corner and mode | <= 6 LSB | 1.75 to 4.37 LSB; no value at ff_hot fast (run stops) | open |
-| adc_corner_reversals | 0 | 0; no value at ff_hot fast | open |
-| adc_first_conversion (project) | <= 1 LSB | 0 LSB; no value at ff_hot fast | open |
+| adc_corner_inl: two sets of 5 inputs, every corner and mode | <= 6 LSB | 0.67 to 2.2 LSB | met |
+| adc_corner_reversals | 0 | 0 | met |
+| adc_first_conversion (project) | <= 1 LSB | 0 to 1 LSB | met |
 | cmp_offset: \|mean\| + 3 sigma, 30 samples | <= 0.6 mV | 0.15 to 0.47 mV; 2 samples at ss_cold LP without a trip point | open |
 | cmp_path_offset (project): code path of 0.441 V, ff_hot LP | +-0.15 mV | 1.19 mV | missed |
-| buf_pm | >= 55 deg | 49.5 (ff_hot LP) to 64.9 deg | missed at ff_hot LP |
-| buf_gain | >= 75 dB | 78.6 (ff_hot fast) to 92.0 dB | met |
-| buf_bw (reported) | | 8.7 to 40.7 MHz | |
-| copy_settle: full-scale copy, one clock, fast | <= 0.5 LSB | 0.067 (tt), 0.75 (ff_hot), 2.06 LSB (ss_cold) | missed |
-| copy_offset_max / _min (project), 30 samples, ss_cold | +-0.3 LSB | no value: 21 of 30 samples fail their operating point at 0.45 V | missed |
-| bias_startup | <= 10 us | 0.22 us worst (ss_cold LP) | met |
-| idd_fast / idd_lp, tt | <= 600 / 70 uA | 426.8 / 55.7 uA | met |
-| model_dnl: code density, ss_cold | +-0.9 LSB, no missing code | LP +7.19 / -1.00 LSB, 446 missing; fast no value | missed |
-| model_agree | <= 2 LSB | 4 to 8 LSB; no value at ss_cold and ff_hot fast | missed |
-| injection (reported): largest error one event leaves | | 1119 to 1417 uV | |
-| inject_init (project) | <= 1 LSB | 0.33 to 0.48 LSB | met |
+| buf_pm | >= 55 deg | 49.8 (ff_hot LP) to 64.8 deg | missed at ff_hot LP |
+| buf_gain, C_az floating | >= 75 dB | 78.5 (ff_hot fast) to 88.2 dB | met |
+| buf_bw (reported) | | 8.7 to 40.0 MHz | |
+| copy_settle: full-scale copy, one clock, fast | <= 0.5 LSB | 0.124 (tt), 0.352 (ff_hot), 2.26 LSB (ss_cold) | missed at ss_cold |
+| copy_offset_max / _min (project), 30 samples, ss_cold | +-0.3 LSB | no value: 17 of 30 samples fail at 0.45 V | missed |
+| bias_startup | <= 10 us | 0.23 us worst (ss_cold LP) | met |
+| idd_fast / idd_lp, tt | <= 600 / 70 uA | 426.9 / 55.7 uA | met |
+| model_dnl: code density, ss_cold | +-0.9 LSB | fast +3.13 / -0.87 LSB, LP +2.32 / -0.94 LSB | missed |
+| model_missing_codes, ss_cold | 0 | 0 | met |
+| model_agree, first input set | <= 2 LSB | 3 to 6 LSB | missed |
+| injection (reported): largest error one event leaves | | 1044 to 1295 uV | |
+| inject_init (project) | <= 1 LSB | 0.33 to 0.49 LSB | met |
 | logic_failures / logic_reset_unknown | 0 / 0 | 0 / 0 | met |
 | flow: route violations, slack slow / fast | 0, >= 0 ns | 0, +0.390 / +0.131 ns | met |
 | swdrv_gap (project) | 1 to 2.5 ns | 1.51 to 1.89 ns | met |
@@ -128,29 +129,44 @@ on the extracted DAC core; the comparator, bias and swdrv are schematic. Corners
 | model_sndr (stretch) | >= 56 dB | no bench yet | |
 
 Every missed or open row stands in signoff/pending with its reason; the run ends in SIGNOFF OPEN.
-On the schematic core (before the layout was merged, `signoff sim`, 2026-12-23) adc_corner gave
-0.37 LSB at ss_cold fast and 2.42 LSB at ff_hot LP, and the copy settled to 0.125 / 0.115 /
-0.304 LSB; the drawn core's wiring is what moves these rows.
+
+The two input sets of adc_corner are 0.159, 0.231, 0.303, 0.372 and 0.441 V (0.03 to 0.97 of full
+scale) and 0.18, 0.24, 0.30, 0.36 and 0.42 V, which land on the codes just above mid-scale. Each
+set is judged against its own least-squares line, as listed below (CI run, LSB).
+
+| corner | fast, first set | fast, second set | LP, first set | LP, second set |
+|---|---|---|---|---|
+| tt | 0.97 | 1.6 | 1.37 | 1.4 |
+| ss_cold | 1.57 | 2.2 | 0.67 | 1.4 |
+| ff_hot | 1.37 | 1.4 | 1.38 | 1.3 |
+
+buf_gain is read with C_az floating on its own capacitance, as it does through every copy and
+share. The loop is run with C_az floating and with C_az held, and the cost of the float,
+\|1/T_float - 1/T_held\|, is read over the band of a hold (from 1/(2 pi 32 tck) up a decade) and
+added to the held loop's DC error. That cost is 2.9 to 23.5 ppm (caz_err_ppm), so the held loop's
+own gain sets the worst figure: 78.7 dB at ff_hot fast, where buf_gain is 78.5 dB.
+
+![linearity of the two input sets](img/adc_corner_inl.png)
 
 ## 6. Static-error budget
 
-The model's code-density DNL at ss_cold in low-power mode is listed term by term below: each
-term alone, with its value from this corner's runs on the extracted core (`model_dnl` in the CI
-run). The copy error comes from copy_offset at nominal devices; at ss_cold in fast mode that run
-fails at 0.45 V, so the fast column is empty, and ff_hot's model_dnl was not run on the final
-tree.
+The model's code-density DNL at ss_cold is listed term by term below: each term alone, with its
+value from this corner's runs on the extracted core (`model_dnl` in the CI run). The copy error
+comes from copy_offset at nominal devices.
 
-| term | value at ss_cold, LP (extracted) | DNL with that term alone |
+| term | value at ss_cold, fast / LP (extracted) | DNL with that term alone, fast / LP |
 |---|---|---|
-| e_copy, copy error against level | -1.25 / -3.39 / -5.58 / -7.85 LSB at 0.15 / 0.25 / 0.35 / 0.45 V | +7.42 / -1.00 LSB, 511 missing |
-| k_read, read disturb | 3.7e-3 | +1.87 / -0.04 LSB |
-| q_copy, write residue | +296 / +161 uV at 0.15 / 0.45 V | +0.97 / -0.95 LSB |
-| q_read, read residue | +10.7 / +0.9 uV | +0.20 / -0.20 LSB |
-| q_share, share residue | +1.0 / +19.9 uV | +0.13 / -0.13 LSB |
-| cap_err, share ratio (bound) | +-1.5e-4 | +0.02 / -0.02 LSB |
-| leakage | within the hold | +0.02 / -0.02 LSB |
+| e_copy, copy error against level | -0.13 to -0.21 mV / -0.36 to -0.44 mV | +0.73 / +1.47 LSB (136 missing codes in LP) |
+| k_read, read disturb | 4.25e-3 / 3.47e-3 | +2.14 / +1.74 LSB |
+| q_copy, write residue | +293 / +288 uV, +296 / +160 uV at 0.15 / 0.45 V | +1.00 / +0.97 LSB |
+| q_read, read residue | +28.4 / -0.1 uV, +11.0 / +6.7 uV | 0.52 / 0.25 LSB |
+| q_share, share residue | +2.7 / +10.0 uV, +1.0 / +18.7 uV | 0.06 / 0.13 LSB |
+| cap_err, share ratio (bound) | +-1.5e-4 | 0.02 LSB |
+| leakage | within the hold | 0.02 / 0.03 LSB |
 
-All terms together give +7.19 / -1.00 LSB with 446 missing codes against +-0.9 LSB.
+All terms together give +3.13 / -0.87 LSB in fast mode and +2.32 / -0.94 LSB in low-power mode
+against +-0.9 LSB, with no missing code. The read disturb of the drawn read bus is now the
+largest term.
 
 ## 7. Injection per event
 
@@ -169,27 +185,26 @@ schematic with the coupling capacitors as trimmed (2026-12-23), in uV.
 | droop, worst DAC node, 30 clocks | 1.4 | 20 | 0 | 0.1 | 97 | 270 |
 | droop of C_az, 30 clocks | 17 | 133 | 0.1 | 17 | 102 | 1302 |
 
-On the extracted core the same bench gives the following (`signoff sim signoff/aalmic.toml
-inject`, 2026-12-24). The drawn read bus carries about 9 fF to fixed nodes, three times the
-schematic's, and the drawn couplings leave the write about +0.3 mV: the couplings were trimmed on
-the schematic and not yet on the extracted core.
+On the extracted core the same bench gives the following (CI run). The drawn read bus carries
+about 9 fF to fixed nodes, three times the schematic's, and the drawn couplings leave the write
+about +0.3 mV: the couplings were trimmed on the schematic and not yet on the extracted core.
 
-| event | ss_cold fast | ff_hot LP |
-|---|---|---|
-| read | +28 / -11 | +40.8 / +15.2 |
-| write | +291.1 / +277.5 | +335.9 / +163.4 |
-| share | +2.5 / +7.1 | +50.1 / +28.0 |
-| k_read up / down (1e-3) | 4.43 / 4.70 | 4.07 / 4.64 |
-| INIT error (LSB) | 0.33 | 0.48 |
-| droop, worst DAC node / C_az, 30 clocks | 5.1 / 19.3 | 234.7 / 1396.7 |
+| event | tt fast | tt LP | ss_cold fast | ss_cold LP | ff_hot fast | ff_hot LP |
+|---|---|---|---|---|---|---|
+| read | +15.1 / +13.3 | +16.6 / +15.0 | +28.4 / -0.1 | +11.0 / +6.7 | +29.3 / +22.2 | +40.7 / +23.0 |
+| write | +337.6 / +234.6 | +356.3 / +201.6 | +293.1 / +288.2 | +296.2 / +160.2 | +315.3 / +240.8 | +343.2 / +159.8 |
+| share | +6.9 / +25.3 | +6.7 / +24.9 | +2.7 / +10.0 | +1.0 / +18.7 | +23.3 / +32.2 | +50.0 / +26.9 |
+| k_read up / down (1e-3) | 4.00 / 4.29 | 3.50 / 3.91 | 4.15 / 4.35 | 3.31 / 3.63 | 4.16 / 4.45 | 3.80 / 4.32 |
+| INIT error (LSB) | 0.45 | 0.44 | 0.33 | 0.37 | 0.47 | 0.49 |
+| droop, worst DAC node / C_az, 30 clocks | 5.8 / 17.5 | 13.9 / 114 | 5.7 / 2.1 | 16.5 / 5.7 | 34.8 / 134 | 260.7 / 1087 |
 
 ## 8. Supply current
 
 The supply current at tt splits as follows (CI run, supply bench): the analog blocks and their
-driver lines 394.7 uA in fast mode and 52.4 uA in low-power mode (whole ADC with the sequencer
+driver lines 394.8 uA in fast mode and 52.5 uA in low-power mode (whole ADC with the sequencer
 co-simulated, mean over the second conversion after reset), and the sequencer 64.0 pC a
 conversion, 32.0 uA at 500 kS/s and 3.2 uA at 50 kS/s, an estimate scaled from an 8-clock
-transistor run of its synthesised netlist, plus 0.08 uA of leakage. The totals are 426.8 uA and
+transistor run of its synthesised netlist, plus 0.08 uA of leakage. The totals are 426.9 uA and
 55.7 uA.
 
 ## 9. Layout
@@ -198,14 +213,15 @@ The DAC core with its buffer is drawn by one Magic Tcl script (layout/dac_core.t
 kit's device generators; `make layout` writes build/gds/dac_core.gds in about 3 s. Each 2 pF
 capacitor is four units of 18.25 um square; the 16 units sit common-centroid in a 6 x 6 array
 whose outer ring is dummy units on VSS. The switches sit along one shielded bus channel, the read
-bus runs between BO lines, and the buffer's input pair is interleaved ABBA. Figures from
-`signoff run signoff/dac_core.toml` (2026-12-24) are listed below.
+bus runs between BO lines, the buffer's input pair is interleaved ABBA, and C_az's node runs
+alone between VSS lines. Figures from `signoff run signoff/dac_core.toml` in the CI run are listed
+below.
 
 | item | figure |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS | 247 devices and 46 ports match |
-| extracted wiring capacitance | 2963 fF |
+| LVS | match, 295 devices in each netlist (netgen) |
+| extracted wiring capacitance | 2954 fF |
 | area, bounding box (dac_core.area_um2) | 103,870 um2 |
 | planted fault, one capacitor unit off its node | caught by LVS |
 
@@ -214,7 +230,7 @@ bus runs between BO lines, and the buffer's input pair is interleaved ABBA. Figu
 ## 10. Curves
 
 The plots are drawn by doc/plots.py from the CI run's folders; each title names its bench,
-corner and view.
+corner and view. The linearity of adc_corner's two input sets is in section 5.
 
 ![bias start-up](img/startup.png)
 
@@ -223,14 +239,15 @@ corner and view.
 ## 11. Known weaknesses
 
 - Read disturb. The read bus of the drawn core carries about 9 fF to fixed nodes against a 1 fF
-  budget, so a read moves the read capacitor by about 4.5e-3 of the step on RB (about 2.3 LSB of
-  DNL over a code path). The schematic's 1.4e-3 to 1.8e-3 already missed the 0.5e-3 line.
+  budget, so a read moves the read capacitor by 3.3e-3 to 4.5e-3 of the step on RB (1.7 to
+  2.1 LSB of DNL over a code path, the largest term of section 6). The schematic's 1.4e-3 to
+  1.8e-3 already missed the 0.5e-3 line.
 - The couplings that replace the dummies were trimmed on the schematic. On the extracted core the
   write leaves about +0.3 mV, and on the schematic the write residue still moves by 90 to 125 uV
   across the range.
 - The comparator's offset on the code path at ff_hot in low-power mode is 1.19 mV: its top plate
   drifts while it holds for 20 us at 85 C.
-- The buffer's copy error over mismatch at ss_cold grows with level (3.25 LSB |mean| + 3 sigma at
-  the most positive), and its tail runs out of headroom at 0.45 V there.
-- The copy settles to 2.06 LSB at ss_cold on the extracted core, against 0.5.
-- Hold droop of C_az at ff_hot in low-power mode is 1.3 to 1.4 mV a conversion, against 0.3 mV.
+- The buffer's copy error over mismatch at ss_cold: 17 of 30 samples fail at 0.45 V, where its
+  tail runs out of headroom, and the others spread from -1.1 to +0.74 LSB there.
+- The copy settles to 2.26 LSB at ss_cold on the extracted core, against 0.5.
+- Hold droop of C_az at ff_hot in low-power mode is 1.09 mV a conversion, against 0.3 mV.

@@ -25,3 +25,10 @@ leaves no delay that holds both (notes/swdrv-gap-short.md). The copy at the hot,
 crossings and at ff with wcs passives (0.59 to 0.75 LSB): the buffer's loop is tuned at the three
 corners only. Both stay in signoff/pending (crossing_swdrv_gap, crossing_copy_settle); no new row
 was added.
+
+**buf_ac with C_az floating (2026-12-24):** after C_az's node was drawn alone and the auto-zero
+switch split (notes/buffer-caz-float-coupling.md), buf_ac reads the loop gain with C_az floating,
+on the extracted core, both modes: gain_db 82.0 / 84.5 dB at ss 1.08 V 85 C (fast / low-power),
+78.1 / 80.8 dB at ff 1.08 V 85 C and 90.5 / 85.3 dB at ff 1.32 V -40 C; pm_deg 63.7 / 56.6,
+56.8 / 49.1 and 63.8 / 55.3 deg. The phase margin in low-power mode at ff, 1.08 V, 85 C misses 55
+as it does at ff_hot (buf_pm in signoff/pending).

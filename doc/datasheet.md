@@ -142,7 +142,7 @@ set is judged against its own least-squares line, as listed below (CI run, LSB).
 
 buf_gain is read with C_az floating on its own capacitance, as it does through every copy and
 share. The loop is run with C_az floating and with C_az held, and the cost of the float,
-\|1/T_float - 1/T_held\|, is read over the band of a hold (from 1/(2 pi 32 tck) up a decade) and
+|1/T_float - 1/T_held|, is read over the band of a hold (from 1/(2 pi 32 tck) up a decade) and
 added to the held loop's DC error. That cost is 2.9 to 23.5 ppm (caz_err_ppm), so the held loop's
 own gain sets the worst figure: 78.7 dB at ff_hot fast, where buf_gain is 78.5 dB.
 

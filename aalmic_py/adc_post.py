@@ -18,7 +18,7 @@ repeat is left out of the other figures).
 For adc_corner it also runs the behavioural model on the same inputs, its parameters from runs of
 the inject and copy_offset decks (nominal devices) at this corner and mode (the corner's header is
 read off the run's own deck), and prints model_diff_lsb, the largest |model code - transistor
-code| on the first set, and model_diff_mid_lsb on the second."""
+code| on the first set with its repeat, and model_diff_mid_lsb on the second."""
 
 import os
 import re
@@ -117,6 +117,23 @@ def figures(pairs, expected, sets=None):
     return out
 
 
+def model_diffs(model, codes, sets):
+    """Largest |model code - transistor code| over each set of inputs, as a list; a repeat of the
+    first input after the last set counts with the first set."""
+    diff = np.abs(np.asarray(model) - np.asarray(codes))
+    n = sum(sets)
+    if diff.size not in (n, n + 1):
+        raise ValueError(f"{diff.size} codes for sets of {list(sets)} inputs")
+    out, start = [], 0
+    for size in sets:
+        part = diff[start:start + size]
+        if start == 0 and diff.size > n:
+            part = np.append(part, diff[n:])
+        out.append(int(np.max(part)))
+        start += size
+    return out
+
+
 def model_codes(folder, vins):
     """Model codes for the inputs, parameters from the inject deck at the run's corner."""
     header = header_of_run(os.path.join(folder, "run.sp"))
@@ -148,7 +165,6 @@ def main(bench, folder):
     if bench == "adc_corner":
         vins = np.array([v for v, _ in pairs])
         codes = np.array([c for _, c in pairs])
-        first = SETS[bench][0]
         # A model that can't run leaves model_diff_lsb unprinted, so its row fails with no value,
         # while the transistor figures above stand.
         try:
@@ -158,9 +174,9 @@ def main(bench, folder):
             return
         for v, c, mc in zip(vins, codes, model):
             print(f"# vin {v:.5f} V  transistors {c:4d}  model {mc:4d}")
-        diff = np.abs(model - codes)
-        print(f"model_diff_lsb = {int(np.max(diff[:first]))}")
-        print(f"model_diff_mid_lsb = {int(np.max(diff[first:]))}")
+        diff, diff_mid = model_diffs(model, codes, SETS[bench])
+        print(f"model_diff_lsb = {diff}")
+        print(f"model_diff_mid_lsb = {diff_mid}")
 
 
 if __name__ == "__main__":

@@ -109,3 +109,19 @@ def test_sets_that_miss_a_conversion_fail():
     pairs = [(0.16 + 0.03 * k, 100 * k) for k in range(10)] + [(0.16, 0)]
     with pytest.raises(ValueError):
         adc_post.figures(pairs, 11, (5, 4))
+
+
+def test_model_diffs_by_set_with_the_repeat():
+    codes = [30, 276, 520, 757, 993, 102, 307, 512, 716, 921, 31]
+    model = list(codes)
+    model[7] += 3                      # second set off by 3
+    model[10] -= 2                     # the repeat of the first input off by 2
+    assert adc_post.model_diffs(model, codes, (5, 5)) == [2, 3]
+    model[10] = codes[10]
+    model[1] += 4
+    assert adc_post.model_diffs(model, codes, (5, 5)) == [4, 3]
+
+
+def test_model_diffs_wrong_count_fails():
+    with pytest.raises(ValueError):
+        adc_post.model_diffs([1, 2, 3], [1, 2, 3], (5, 5))

@@ -30,6 +30,14 @@ def run_dir(bench, point):
     return os.path.join(RUNS, "aalmic.sim." + bench, "spec", bench, point)
 
 
+def residuals(pairs):
+    """Inputs in range and their codes less the least-squares line through them (LSB)."""
+    x = np.array([v for v, _ in pairs if 0.15 <= v <= 0.45])
+    c = np.array([c for v, c in pairs if 0.15 <= v <= 0.45])
+    slope, off = np.polyfit(x, c, 1)
+    return x, c - (slope * x + off)
+
+
 def startup():
     fig, ax = plt.subplots(figsize=(6, 3.2))
     for point, style in (("tt_fast_1", "-"), ("tt_fast_0", "--")):
@@ -50,14 +58,9 @@ def startup():
 def transfer():
     folder = run_dir("adc_tt", "tt")
     w = read_wrdata(os.path.join(folder, "adc_codes.txt"))
-    pairs = adc_post.conversions(w, 1.2)
-    vin = np.array([v for v, _ in pairs])
-    code = np.array([c for _, c in pairs])
-    inr = (vin >= 0.15) & (vin <= 0.45)
-    x, c = vin[inr], code[inr]
-    slope, off = np.polyfit(x, c, 1)
+    x, r = residuals(adc_post.conversions(w, 1.2))
     fig, ax = plt.subplots(figsize=(6, 3.2))
-    ax.plot(x, c - (slope * x + off), "o-")
+    ax.plot(x, r, "o-")
     ax.axhline(3, color="r", lw=0.8, label="row adc_tt_inl: 3 LSB")
     ax.axhline(-3, color="r", lw=0.8)
     ax.legend(loc="lower right")
@@ -79,11 +82,9 @@ def corner_sets():
             pairs = adc_post.conversions(w, vdd[corner])[:-1]
             first = adc_post.SETS["adc_corner"][0]
             for ax, part in zip(axes, (pairs[:first], pairs[first:])):
-                x = np.array([v for v, _ in part])
-                c = np.array([c for _, c in part])
-                slope, off = np.polyfit(x, c, 1)
+                x, r = residuals(part)
                 label = "%s, %s" % (corner, "fast" if mode else "low-power")
-                ax.plot(x, c - (slope * x + off), "o-" if mode else "s--", ms=3, label=label)
+                ax.plot(x, r, "o-" if mode else "s--", ms=3, label=label)
     for ax, title in zip(axes, ("0.03 to 0.97 of full scale", "0.18 to 0.42 V")):
         ax.axhline(6, color="r", lw=0.8)
         ax.axhline(-6, color="r", lw=0.8)

@@ -85,7 +85,8 @@ from a node that follows the output becomes a gain error of every copy, so its n
 alone: one track between VSS lines from the nulling device's gate to C_az and the auto-zero
 switches. The auto-zero switch is two devices in series whose middle node is tied to VAZ while
 they are open, so that the output's steps do not reach C_az through the switch's own
-drain-source capacitance. In the extracted core C_az carries 0.005 fF to the output.
+drain-source capacitance. In the extracted core of the CI run C_az carries 0.005 fF to the
+output.
 
 ### 4.5 Reset
 
